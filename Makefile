@@ -8,10 +8,19 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 COSIM   := build/cosim/unawin_encoder_cosim.vvp
+SETUP   := build/setup.stamp
 
-.PHONY: all cosim logic ramp tables pytest signoff test clean
+.PHONY: all setup cosim logic ramp tables pytest signoff test clean
 
-all: cosim
+all: setup cosim
+
+# ---- measurement package and test tools ----------------------------------------------------------
+$(SETUP): pyproject.toml
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
+
+setup: $(SETUP)
 
 # ---- encoder for the whole-converter benches -----------------------------------------------------
 $(COSIM): rtl/unawin_encoder.sv benches/cosim/unawin_encoder_cosim.sv
@@ -24,7 +33,7 @@ cosim: $(COSIM)
 logic:
 	bash benches/logic/run.sh
 
-ramp: cosim
+ramp: setup cosim
 	signoff sim signoff/unawin.toml ramp --corner $(CORNER)
 	$(PYTHON) benches/ramp_codes.py --list build/signoff/unawin.sim.ramp/spec/ramp/$(CORNER)
 
@@ -33,10 +42,10 @@ tables:
 	$(PYTHON) tables/strongarm.py
 
 # ---- tests ---------------------------------------------------------------------------------------
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: setup cosim
 	@status=0; for config in $(RUNS); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -7,6 +7,9 @@
 .include analog/unawin_adc.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* KLU factors the array's matrix in half the time of the default solver.
+.option klu
+
 * ---- supplies and references -------------------------------------------------------------------
 * AVDD feeds the array alone, so its source current is the converter's analog power.
 Vavdd   avdd      0 {vdd}

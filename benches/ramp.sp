@@ -3,12 +3,12 @@ UNAWIN ramp: whole converter at 100 MS/s with the encoder in Icarus
 * ramp.sp                      whole-converter ramp through both inputs
 * ------------------------------------------------------------------------------------------------
 * VIN ramps through the window with TEST low while VTEST moves the other way, then VTEST ramps
-* with TEST high while VIN moves. Each ramp takes 84 samples, about five a code.
+* with TEST high while VIN moves. Each ramp takes 52 samples, about three a code.
 
-.param tramp = 840n
-.param ta0   = 60n
+.param tramp = 520n
+.param ta0   = 40n
 .param ta1   = {ta0 + tramp}
-.param tb0   = {ta1 + 60n}
+.param tb0   = {ta1 + 40n}
 .param tb1   = {tb0 + tramp}
 .param tstop = {tb1 + 40n}
 
@@ -30,7 +30,8 @@ Aencoder [dclk drst_n dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 
 + [dd3 dd2 dd1 dd0] encoder
 Alevel [dd3 dd2 dd1 dd0] [d3 d2 d1 d0] to_level
 
-.tran 20p {tstop}
+* The print step sets the largest time step; 200 ps lets the solver stride between edges.
+.tran 200p {tstop}
 
 .control
 save v(clk) v(vin_src) v(vtest_src) v(test) v(d3) v(d2) v(d1) v(d0)

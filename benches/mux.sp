@@ -1,0 +1,205 @@
+UNAWIN mux: on-resistance, isolation and VX delay of the test-input mux
+* ------------------------------------------------------------------------------------------------
+* mux.sp                       test-input mux Ron, isolation and delay
+* ------------------------------------------------------------------------------------------------
+* VX is loaded by the 15 preamps on their ladder taps, biased from unawin_bias, so its
+* capacitance moves with VX as it does in the converter. The preamp outputs carry no latch.
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ---- supplies and select -------------------------------------------------------------------------
+Vavdd     avdd      0  {vdd}
+Vdvdd     dvdd      0  {dvdd}
+Vtest     test_src  0  0
+Xtest1    test_src  0  0  dvdd dvdd test_b  sky130_fd_sc_hd__inv_2
+Xtest2    test_b    0  0  dvdd dvdd test    sky130_fd_sc_hd__inv_2
+
+* ---- inputs, source resistances as in the converter harness --------------------------------------
+* VIN steps in the first half of the transient and VTEST in the second, so each mode's run holds
+* one step of its selected input.
+Vvin      vin_src   0  dc 0.9 ac 0 pwl(0 0.7 5n 0.7 5.1n 1.1 15n 1.1 15.1n 0.7)
+Vvtest    vtest_src 0  dc 0.9 ac 0 pwl(0 0.7 25n 0.7 25.1n 1.1 35n 1.1 35.1n 0.7)
+Rvin      vin_src   vin    100
+Rvtest    vtest_src vtest  50
+
+* ---- references and bias -------------------------------------------------------------------------
+Vreft     vreft_src   0  {vreft}
+Vrefb     vrefb_src   0  {vrefb}
+Rreft     vreft_src   vreft  20
+Rrefb     vrefb_src   vrefb  20
+Vbsup     bias_supply 0  {vdd}
+Ibias     bias_supply ibias  {ibias}
+Xladder   vreft vrefb t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0  unawin_ladder
+Xbias     ibias nbias avdd 0  unawin_bias
+
+* ---- mux and its VX load -------------------------------------------------------------------------
+Xmux      vin vtest test vx avdd 0  unawin_mux
+Cwire     vx  0  40f
+Xpre1     vx  t1   outp1  outn1  nbias avdd 0  unawin_preamp
+Xpre2     vx  t2   outp2  outn2  nbias avdd 0  unawin_preamp
+Xpre3     vx  t3   outp3  outn3  nbias avdd 0  unawin_preamp
+Xpre4     vx  t4   outp4  outn4  nbias avdd 0  unawin_preamp
+Xpre5     vx  t5   outp5  outn5  nbias avdd 0  unawin_preamp
+Xpre6     vx  t6   outp6  outn6  nbias avdd 0  unawin_preamp
+Xpre7     vx  t7   outp7  outn7  nbias avdd 0  unawin_preamp
+Xpre8     vx  t8   outp8  outn8  nbias avdd 0  unawin_preamp
+Xpre9     vx  t9   outp9  outn9  nbias avdd 0  unawin_preamp
+Xpre10    vx  t10  outp10 outn10 nbias avdd 0  unawin_preamp
+Xpre11    vx  t11  outp11 outn11 nbias avdd 0  unawin_preamp
+Xpre12    vx  t12  outp12 outn12 nbias avdd 0  unawin_preamp
+Xpre13    vx  t13  outp13 outn13 nbias avdd 0  unawin_preamp
+Xpre14    vx  t14  outp14 outn14 nbias avdd 0  unawin_preamp
+Xpre15    vx  t15  outp15 outn15 nbias avdd 0  unawin_preamp
+
+* ---- Ron test current, zero outside the DC sweeps ------------------------------------------------
+Iprobe    vx  0  dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let itest = 10e-6
+let fiso = 10e6
+set iso_vin = 1000
+set iso_vtest = 1000
+
+* ---- TEST levels ---------------------------------------------------------------------------------
+op
+let level = v(dvdd)
+set test_level = $&level
+
+* ---- on-resistance against VX, both modes --------------------------------------------------------
+* Each analysis starts from no plots, so a failed one leaves no old vectors behind to read.
+foreach mode 0 1
+  let select = $mode * $test_level
+  alter vtest dc = $&select
+  alter iprobe dc = $&itest
+  destroy all
+  if $mode = 0
+    dc vvin 0.665 1.14 0.0025
+    let drop = v(vin) - v(vx)
+  else
+    dc vvtest 0.665 1.14 0.0025
+    let drop = v(vtest) - v(vx)
+  end
+  let inside = (v(vx) ge 0.68) and (v(vx) le 1.12)
+  let ron = drop / itest
+  let worst = vecmax(ron * inside) / 1e3
+  if $mode = 0
+    set ron_vin = $&worst
+    wrdata mux_ron_vin.txt v(vx) ron
+  else
+    set ron_vtest = $&worst
+    wrdata mux_ron_vtest.txt v(vx) ron
+  end
+end
+alter iprobe dc = 0
+
+* ---- VX load against VX at 10 MHz, VIN selected --------------------------------------------------
+alter vtest dc = 0
+alter vvtest dc = 0.9
+alter iprobe acmag = 1
+set vx_load_min = 1e9
+set vx_load_max = 0
+echo "vx_v load_pf" > mux_load.txt
+foreach level 0.68 0.72 0.76 0.80 0.84 0.88 0.92 0.96 1.00 1.04 1.08 1.12
+  alter vvin dc = $level
+  destroy all
+  ac lin 1 $&fiso $&fiso
+  let cvx = imag(-1 / v(vx)) / (2 * pi * fiso) * 1e12
+  if cvx < $vx_load_min
+    set vx_load_min = $&cvx
+  end
+  if cvx > $vx_load_max
+    set vx_load_max = $&cvx
+  end
+  echo "$level $&cvx" >> mux_load.txt
+end
+alter iprobe acmag = 0
+
+* ---- isolation of the deselected input at 10 MHz -------------------------------------------------
+* The selected input sits at both ends and the middle of the range, the deselected one at both
+* ends, and the smallest attenuation is kept.
+foreach mode 0 1
+  let select = $mode * $test_level
+  alter vtest dc = $&select
+  if $mode = 0
+    alter vvin acmag = 0
+    alter vvtest acmag = 1
+  else
+    alter vvin acmag = 1
+    alter vvtest acmag = 0
+  end
+  foreach selected 0.68 0.9 1.12
+    foreach deselected 0.68 1.12
+      if $mode = 0
+        alter vvin dc = $selected
+        alter vvtest dc = $deselected
+      else
+        alter vvtest dc = $selected
+        alter vvin dc = $deselected
+      end
+      destroy all
+      ac lin 1 $&fiso $&fiso
+      if $mode = 0
+        let iso = db(v(vtest) / v(vx))
+      else
+        let iso = db(v(vin) / v(vx))
+      end
+      let iso = real(iso)
+      if $mode = 0
+        if iso < $iso_vtest
+          set iso_vtest = $&iso
+        end
+      else
+        if iso < $iso_vin
+          set iso_vin = $&iso
+        end
+      end
+    end
+  end
+end
+
+* ---- VX step delay at the load, 50 % from the mux pin --------------------------------------------
+alter vvin acmag = 0
+alter vvtest acmag = 0
+foreach mode 0 1
+  let select = $mode * $test_level
+  alter vtest dc = $&select
+  destroy all
+  tran 10p 45n
+  if $mode = 0
+    meas tran vin_rise_s trig v(vin) val=0.9 rise=1 targ v(vx) val=0.9 rise=1
+    meas tran vin_fall_s trig v(vin) val=0.9 fall=1 targ v(vx) val=0.9 fall=1
+    let worst = vecmax(vin_rise_s) / 1e-9
+    if vin_fall_s > vin_rise_s
+      let worst = vin_fall_s / 1e-9
+    end
+    set delay_vin = $&worst
+  else
+    meas tran vtest_rise_s trig v(vtest) val=0.9 rise=1 targ v(vx) val=0.9 rise=1
+    meas tran vtest_fall_s trig v(vtest) val=0.9 fall=1 targ v(vx) val=0.9 fall=1
+    let worst = vecmax(vtest_rise_s) / 1e-9
+    if vtest_fall_s > vtest_rise_s
+      let worst = vtest_fall_s / 1e-9
+    end
+    set delay_vtest = $&worst
+  end
+end
+
+* ---- figures -------------------------------------------------------------------------------------
+let delay = $delay_vin
+if $delay_vtest > $delay_vin
+  let delay = $delay_vtest
+end
+echo "ron_vin_kohm = $ron_vin"
+echo "ron_vtest_kohm = $ron_vtest"
+echo "isolation_vin_db = $iso_vin"
+echo "isolation_vtest_db = $iso_vtest"
+echo "vx_load_min_pf = $vx_load_min"
+echo "vx_load_max_pf = $vx_load_max"
+echo "delay_vin_ns = $delay_vin"
+echo "delay_vtest_ns = $delay_vtest"
+echo "delay_ns = $&delay"
+.endc
+.end

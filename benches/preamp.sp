@@ -1,0 +1,145 @@
+UNAWIN preamp: gain, pole, headroom and VX load of one preamplifier
+* ------------------------------------------------------------------------------------------------
+* preamp.sp                    preamplifier gain, pole, headroom and VX load
+* ------------------------------------------------------------------------------------------------
+* Each output carries an nfet_01v8 gate of 2 um x 0.5 um held in inversion in place of the latch
+* input it drives, because the latch is not yet usable. Swap in unawin_latch once it works.
+
+* ---- supplies and bias -------------------------------------------------------------------------
+Vavdd     avdd    0 {vdd}
+Vbsup     bsup    0 {vdd}
+Ibias     bsup    ibias {ibias}
+Xbias     ibias   nbias avdd 0 unawin_bias
+
+* ---- ladder taps T1, T8 and T15 ----------------------------------------------------------------
+Vtap1     tap1    0 {vrefb + 0.5  * (vreft - vrefb) / 16}
+Vtap8     tap8    0 {vrefb + 7.5  * (vreft - vrefb) / 16}
+Vtap15    tap15   0 {vrefb + 14.5 * (vreft - vrefb) / 16}
+
+* ---- inputs through the mux and ladder source resistances --------------------------------------
+Vvx       vxsrc   0 dc 0.9 ac 0.5
+Rvx       vxsrc   vx 1k
+Vtap      tapsrc  0 dc 0.9 ac 0.5 180
+Rtap      tapsrc  tap 2k
+
+* ---- preamplifier and its load -----------------------------------------------------------------
+Xpreamp   vx      tap   outp  outn  nbias avdd 0 unawin_preamp
+Cwirep    outp    0     3f
+Cwiren    outn    0     3f
+XMlatchp  0       outp  0     0     sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlatchn  0       outn  0     0     sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vx) v(tap) v(xpreamp.tail) i(vvx) v(tap1) v(tap8) v(tap15)
++ @m.xpreamp.xminp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xpreamp.xminn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set failed = 0
+
+* ---- tap voltages ------------------------------------------------------------------------------
+op
+set taps = ( $&v(tap1) $&v(tap8) $&v(tap15) )
+
+* ---- tail headroom at the bottom tap -----------------------------------------------------------
+alter vvx dc = $taps[1]
+alter vtap dc = $taps[1]
+op
+let tail_margin = v(xpreamp.tail) - @m.xpreamp.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail_current = @m.xpreamp.xmtail.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+set tail_margin = $&tail_margin
+set tail_current = $&tail_current
+
+* ---- gain, pole and output common mode at T1, T8 and T15 ---------------------------------------
+set gain_min = 1e9
+set pole_min = 1e12
+foreach vcm $taps
+  alter vvx dc = $vcm
+  alter vtap dc = $vcm
+  op
+  let vcm_out = (v(outp) + v(outn)) / 2
+  if $vcm = $taps[2]
+    set vcm_out = $&vcm_out
+  end
+  ac dec 40 1e4 1e10
+  let vdiff = db(v(outp) - v(outn))
+  let threshold = vdiff[0] - 3
+  let fpole = -1
+  meas ac fpole when vdiff=$&threshold fall=1
+  if fpole < 0
+    set failed = 1
+  end
+  let gain = 10^(vdiff[0] / 20)
+  if gain < $gain_min
+    set gain_min = $&gain
+  end
+  if fpole < $pole_min
+    set pole_min = $&fpole
+  end
+end
+
+* ---- steered swing against VX with the tap at T1, T8 and T15 -----------------------------------
+* Either side can take the whole tail, so the worst of both over the sweep counts. The swing at
+* VX = 1.1 V against T8 must come out positive, which checks the output polarity.
+set steered_min = 1e9
+foreach vt $taps
+  alter vtap dc = $vt
+  dc vvx 0.7 1.1 0.005
+  let margin_p = v(outn) - v(xpreamp.tail) - @m.xpreamp.xminp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin_n = v(outp) - v(xpreamp.tail) - @m.xpreamp.xminn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let worst = vecmin(margin_p)
+  if vecmin(margin_n) < worst
+    let worst = vecmin(margin_n)
+  end
+  if worst < $steered_min
+    set steered_min = $&worst
+  end
+  if $vt = $taps[2]
+    let swing = v(outp)[length(vx) - 1] - v(outn)[length(vx) - 1]
+    set swing = $&swing
+  end
+end
+
+* ---- input offset at T8 ------------------------------------------------------------------------
+alter vtap dc = $taps[2]
+let sweep_low = $taps[2] - 0.02
+let sweep_high = $taps[2] + 0.02
+dc vvx $&sweep_low $&sweep_high 1e-4
+let vdiff = v(outp) - v(outn)
+let vtrip = -1
+meas dc vtrip when vdiff=0 cross=1
+if vtrip < 0
+  set failed = 1
+end
+let offset = (vtrip - $taps[2]) * 1e3
+set offset = $&offset
+
+* ---- VX input capacitance against VX, tap at T8 ------------------------------------------------
+alter vtap acmag = 0
+alter vvx acmag = 1
+set cin = ( )
+foreach vxdc 0.7 0.8 0.9 1.0 1.1
+  alter vvx dc = $vxdc
+  ac lin 1 1e7 1e7
+  let cin_ff = imag(-i(vvx) / v(vx)) / (2 * pi * 1e7) * 1e15
+  set cin = ( $cin $&cin_ff )
+end
+
+* ---- figures -----------------------------------------------------------------------------------
+if $failed = 0
+  let pole_mhz = $pole_min / 1e6
+  echo "gain = $gain_min"
+  echo "pole_mhz = $&pole_mhz"
+  echo "offset_mv = $offset"
+end
+echo "vcm_out_v = $vcm_out"
+echo "tail_current_ua = $tail_current"
+echo "tail_margin_v = $tail_margin"
+echo "steered_margin_v = $steered_min"
+echo "swing_v = $swing"
+echo "cin_vx0p7_ff = $cin[1]"
+echo "cin_vx0p8_ff = $cin[2]"
+echo "cin_vx0p9_ff = $cin[3]"
+echo "cin_vx1p0_ff = $cin[4]"
+echo "cin_vx1p1_ff = $cin[5]"
+.endc
+.end
