@@ -37,7 +37,8 @@ ramp: setup cosim
 	signoff sim signoff/unawin.toml ramp --corner $(CORNER)
 	$(PYTHON) benches/ramp_codes.py --list build/signoff/unawin.sim.ramp/spec/ramp/$(CORNER)
 
-tables:
+tables: setup
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[tables]"
 	$(PYTHON) tables/gmid.py
 	$(PYTHON) tables/strongarm.py
 

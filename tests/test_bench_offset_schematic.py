@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------------------------------
+# test_bench_offset_schematic.py  schematic offset bench: deck and log
+# ------------------------------------------------------------------------------------------------
+
+import os
+import stat
+
+import pytest
+
+import offset_schematic
+from offset_schematic import BenchError, deck_text, offset_from_log
+
+LOG_TAIL = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 312
+q_before            =  4.402800e-07
+Note: Simulation executed from .control section
+"""
+
+
+# ------------------------------------------------------------------------------------------------
+# Log
+# ------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("printed", [-4.96094, 1.75781])
+def test_offset_read_with_its_sign(printed):
+    text = LOG_TAIL.replace("Note:", f"offset_mv = {printed}\nNote:")
+    assert offset_from_log(text) == pytest.approx(printed, abs=1e-9)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(BenchError, match="found 0"):
+        offset_from_log(LOG_TAIL)
+
+
+def test_two_figures_fail():
+    with pytest.raises(BenchError, match="found 2"):
+        offset_from_log(LOG_TAIL + "offset_mv = 1.0\noffset_mv = 2.0\n")
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "abc", "nan", "inf"])
+def test_garbled_figure_fails(value):
+    with pytest.raises(BenchError):
+        offset_from_log(LOG_TAIL + f"offset_mv = {value}\n")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: offset: trip point outside the 20 mV search window",
+    " meas tran q_before find v(q) at=11.5n failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08",
+    "ngspice.c: simulation(s) aborted",
+])
+def test_error_line_fails_even_with_a_figure(line):
+    with pytest.raises(BenchError, match="ngspice reported"):
+        offset_from_log(LOG_TAIL + line + "\noffset_mv = 0.5\n")
+
+
+# ------------------------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------------------------
+
+def write_deck(folder):
+    deck = folder / "offset.sp"
+    deck.write_text("UNAWIN offset: title\n"
+                    ".include analog/unawin_slice.spice\n"
+                    ".include $PDK_ROOT/lib/cells.spice\n"
+                    "Vx a 0 1\n"
+                    ".end\n")
+    return deck
+
+
+def test_deck_puts_schematics_ahead_of_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = deck_text(write_deck(tmp_path), "/run/header.spice", "/run/cells.spice", root=tmp_path)
+    lines = text.split("\n")
+
+    assert lines[0].startswith("UNAWIN")
+    assert lines[1] == '.include "/run/header.spice"'
+    assert lines[2] == f'.include "{tmp_path}/analog/unawin_preamp.spice"'
+    assert lines[3] == f'.include "{tmp_path}/analog/unawin_latch.spice"'
+    assert lines[4] == '.include "/run/cells.spice"'
+    assert f'.include "{tmp_path}/analog/unawin_slice.spice"' in lines
+    assert '.include "/kit/lib/cells.spice"' in lines
+    assert "UNAWIN offset: title" not in text
+    assert text.count(".end\n") == 1 and text.endswith(".end\n")
+
+
+def test_deck_with_unset_variable_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError, match="unset variable"):
+        deck_text(write_deck(tmp_path), "/run/header.spice", "/run/cells.spice", root=tmp_path)
+
+
+# ------------------------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------------------------
+
+def fake_ngspice(folder, output, code):
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!/bin/sh\ncat <<'EOF'\n{output}EOF\nexit {code}\n")
+    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
+    return tool.parent
+
+
+def run_main(tmp_path, monkeypatch, output, code):
+    tools = fake_ngspice(tmp_path, output, code)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    return offset_schematic.main()
+
+
+def test_command_prints_the_figure(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, LOG_TAIL + "offset_mv = -2.5\n", 0) == 0
+    assert capsys.readouterr().out.strip() == "offset_mv = -2.5"
+    assert (tmp_path / "offset_schematic.sp").exists()
+
+
+@pytest.mark.parametrize("output, code", [
+    (LOG_TAIL + "offset_mv = -2.5\n", 1),
+    (LOG_TAIL, 0),
+    (LOG_TAIL + "Error: offset: Q unresolved 2.4 ns after the edge\noffset_mv = 0\n", 0),
+])
+def test_command_fails_without_a_clean_figure(tmp_path, monkeypatch, capsys, output, code):
+    with pytest.raises(SystemExit) as stop:
+        run_main(tmp_path, monkeypatch, output, code)
+    assert stop.value.code not in (0, None)
+    assert "offset_mv" not in capsys.readouterr().out
+
+
+def test_command_without_signoff_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        offset_schematic.main()
+    assert "SIGNOFF_DIR" in str(stop.value.code)
