@@ -3,7 +3,8 @@ UNAWIN ramp: whole converter at 100 MS/s with the encoder in Icarus
 * ramp.sp                      whole-converter ramp through both inputs
 * ------------------------------------------------------------------------------------------------
 * VIN ramps through the window with TEST low while VTEST moves the other way, then VTEST ramps
-* with TEST high while VIN moves. Each ramp takes 52 samples, about three a code.
+* with TEST high while VIN moves. Each ramp takes 52 samples, about three a code. VTEST holds
+* still between the ramps, so the samples taken while VX slews after TEST rises are not ramp samples.
 
 .param tramp = 520n
 .param ta0   = 40n
@@ -16,7 +17,7 @@ UNAWIN ramp: whole converter at 100 MS/s with the encoder in Icarus
 
 * ---- stimulus ----------------------------------------------------------------------------------
 Vvin   vin_src   0 pwl(0 0.69 {ta0} 0.69 {ta1} 1.11 {tb0} 1.11 {tb1} 0.69)
-Vvtest vtest_src 0 pwl(0 1.12 {ta0} 1.12 {ta1} 0.68 {tb0} 0.69 {tb1} 1.11)
+Vvtest vtest_src 0 pwl(0 1.12 {ta0} 1.12 {ta1} 0.69 {tb0} 0.69 {tb1} 1.11)
 Vtest  test_src  0 pwl(0 0 {ta1 + 10n} 0 {ta1 + 10.1n} {dvdd})
 Vrst   rst_src   0 pwl(0 0 30n 0 30.1n {dvdd})
 

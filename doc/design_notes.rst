@@ -47,11 +47,49 @@ Figures are from the schematic.
    is now passed as ``$&threshold``, every measure is preset to -1, and the figures are withheld
    when a measure fails, so a stale value cannot be printed.
 
-3. Logic
+3. StrongARM latch
+------------------
+
+3.1 Hysteresis from the set-reset latch
+   With the NAND latch driven straight from the StrongARM outputs, the trip point moved by 3.2 mV
+   either way with the previous decision, because the NAND's gate load depends on the state it
+   holds. Two isolation inverters on each side make the load state-independent, and the
+   hysteresis fell below 0.01 mV.
+
+3.2 Slow decisions below 2 mV
+   With pfet_01v8 in the cross-coupled pair, both StrongARM outputs fell past the buffer threshold
+   below about 2 mV of input before the pfets (|VT| near 1 V at ss and 1.62 V) began to
+   regenerate. Set and reset were then asserted together, and Q waited about 0.3 ns for the losing
+   side to recover (1.39 ns at 1 mV at ss_125C_1v62). Cross-coupled pfet_01v8_lvt removed the kink
+   (1.15 ns at 1 mV) and left the latch offset at 3.7 mV.
+
+3.3 Print step that caps the time step
+   In ngspice the print step of ``tran`` also caps the time step, so a 10 ps print step made each
+   two-cycle probe take 5 s. A 50 ps step gives the same decision time within 2 ps in a fifth of
+   the time. The whole-converter decks use 200 ps for the same reason.
+
+4. Logic
 --------
 
-3.1 Bubble expectation of the encoder testbench
+4.1 Bubble expectation of the encoder testbench
    The testbench first expected every single bubble to be removed exactly. A bubble within two
    bits of the thermometer's edge can move the code by one through the majority of three, which
    the architecture allows, so the testbench now expects the exact code only where the two bits
    on each side of the bubble agree, and a code within one elsewhere.
+
+5. Whole-converter benches
+--------------------------
+
+5.1 Run time of the ramp
+   The first ramp deck took 14 minutes a corner, because its 20 ps print step capped the time
+   step through every quiet part of each cycle. A 200 ps print step and the KLU solver brought it
+   to about 7 minutes with the same codes, and the ramps were shortened from about five samples a
+   code to about three.
+
+5.2 A slewing sample counted as a ramp sample
+   At ss_n40C_1v62 and ss_125C_1v62 the VTEST ramp began with a code of 2 or 4 and counted one
+   reversal. VTEST crept up from 0.68 to 0.69 V between the two ramps, so the ramp search took in
+   the sample taken 2 ns after TEST rose, while VX was still slewing down from the end of the VIN
+   ramp. VTEST now holds still between the ramps, and the first VTEST ramp sample comes 30 ns
+   after the switch. Both slow corners then read no error.
+
