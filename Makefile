@@ -17,7 +17,7 @@ all: setup cosim
 # ---- measurement package and test tools ----------------------------------------------------------
 $(SETUP): pyproject.toml
 	mkdir -p $(dir $@)
-	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[test]"
 	touch $@
 
 setup: $(SETUP)
@@ -38,7 +38,7 @@ ramp: setup cosim
 	$(PYTHON) benches/ramp_codes.py --list build/signoff/unawin.sim.ramp/spec/ramp/$(CORNER)
 
 tables: setup
-	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[tables]"
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[tables]"
 	$(PYTHON) tables/gmid.py
 	$(PYTHON) tables/strongarm.py
 

@@ -6,7 +6,10 @@ UNAWIN design notes
 ===================
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
-Figures are from the schematic.
+Figures are from the schematic, in single-corner ngspice runs of the block's bench (mux, preamp,
+decision, ramp) or, for the latch, of an uncommitted bench of the latch alone, on the version of
+the block that the entry describes. The figures before a fix cannot be reproduced from the files
+that are committed now.
 
 1. Test-input mux
 -----------------
