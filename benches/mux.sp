@@ -82,6 +82,10 @@ foreach mode 0 1
     dc vvtest 0.665 1.14 0.0025
     let drop = v(vtest) - v(vx)
   end
+  * A gate that never conducts leaves VX outside the range, and an empty range would read 0 Ohm.
+  if vecmin(v(vx)) > 0.68 | vecmax(v(vx)) < 1.12
+    echo "Error: mux: VX did not cover 0.68 to 1.12 V with TEST = $mode"
+  end
   let inside = (v(vx) ge 0.68) and (v(vx) le 1.12)
   let ron = drop / itest
   let worst = vecmax(ron * inside) / 1e3

@@ -20,7 +20,10 @@ DECK = ROOT / "benches" / "offset.sp"
 SCHEMATICS = ["unawin_preamp", "unawin_latch"]
 FIGURE = "offset_mv"
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+# The deck's own includes nest relative paths (benches/, analog/), which ngspice finds through
+# the project root on the source path.
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command"
                    r"|undefined parameter|unable to open|failed!", re.I)

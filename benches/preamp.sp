@@ -2,8 +2,8 @@ UNAWIN preamp: gain, pole, headroom and VX load of one preamplifier
 * ------------------------------------------------------------------------------------------------
 * preamp.sp                    preamplifier gain, pole, headroom and VX load
 * ------------------------------------------------------------------------------------------------
-* Each output carries an nfet_01v8 gate of 2 um x 0.5 um held in inversion in place of the latch
-* input it drives, because the latch is not yet usable. Swap in unawin_latch once it works.
+* The outputs drive an unawin_latch held in reset (CLK low), its state while the preamplifier
+* settles between decisions.
 
 * ---- supplies and bias -------------------------------------------------------------------------
 Vavdd     avdd    0 {vdd}
@@ -26,8 +26,8 @@ Rtap      tapsrc  tap 2k
 Xpreamp   vx      tap   outp  outn  nbias avdd 0 unawin_preamp
 Cwirep    outp    0     3f
 Cwiren    outn    0     3f
-XMlatchp  0       outp  0     0     sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlatchn  0       outn  0     0     sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vclk      clk     0     0
+Xlatch    outp    outn  clk   q     qb    avdd 0 unawin_latch
 
 .control
 set num_threads=1
@@ -96,6 +96,9 @@ foreach vt $taps
   if $vt = $taps[2]
     let swing = v(outp)[length(vx) - 1] - v(outn)[length(vx) - 1]
     set swing = $&swing
+    if swing <= 0
+      echo "Error: preamp: OUTP - OUTN is not positive with VX above the tap"
+    end
   end
 end
 

@@ -30,6 +30,13 @@ that are committed now.
    fifteen preamp pairs load VX with 0.95 to 1.56 pF only, because each pair's source follows VX,
    so the mux bench now loads VX with the real preamps and bias (0.39 ns).
 
+1.4 A dead gate that the Ron measure would have passed
+   The mux bench took the worst Ron over the sweep points whose VX lay inside 0.68 to 1.12 V. A
+   gate that never conducts leaves VX outside that range, and with no point inside the worst
+   read 0 Ohm. A gate that conducts over part of the range alone had only that part judged. The
+   bench now fails when VX does not cover the whole range in either mode. A scratch copy with the
+   VTEST pfet's gate tied to AVDD, the case of the second review, fails so at ss_n40C_1v62.
+
 2. Preamplifier and bias
 ------------------------
 
@@ -49,6 +56,13 @@ that are committed now.
    ``meas ... when vdiff=threshold[0]`` fails in ngspice, so the pole was never measured. The level
    is now passed as ``$&threshold``, every measure is preset to -1, and the figures are withheld
    when a measure fails, so a stale value cannot be printed.
+
+2.4 Stand-in load of the pole
+   While the latch was unfinished, each preamp output was loaded by an nfet gate of 2 um by
+   0.5 um in inversion, which gave a worst pole of 224 MHz at ss_125C_1v62. The bench now loads
+   the outputs with unawin_latch held in reset, its state while the preamp settles, and the
+   worst pole reads 238 MHz. The bench also fails when OUTP - OUTN is not positive with VX above
+   the tap, a check that was printed before but judged nowhere.
 
 3. StrongARM latch
 ------------------
@@ -95,4 +109,9 @@ that are committed now.
    the sample taken 2 ns after TEST rose, while VX was still slewing down from the end of the VIN
    ramp. VTEST now holds still between the ramps, and the first VTEST ramp sample comes 30 ns
    after the switch. Both slow corners then read no error.
+
+5.3 Power figure echoed from a measure that ngspice keeps apart
+   The power deck measured with ``.meas`` lines and echoed ``$&avdd_mw`` from the control
+   section, where that vector does not exist, so ngspice printed an error and the run was void.
+   The averages are now measured inside the control section over the same twenty cycles.
 

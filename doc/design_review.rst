@@ -110,4 +110,5 @@ A second reading of the plan and the specification found the case below.
        other way, and its errors add to code_errors. The mux bench holds both gates to Ron and
        isolation limits.
      - ramp bench (rows ramp and ramp_typical) and mux bench (rows mux_ron_vtest and
-       mux_isolation_vin).
+       mux_isolation_vin). The mux bench fails when VX does not cover 0.68 to 1.12 V, which a
+       scratch copy with the VTEST pfet held off shows at ss_n40C_1v62.

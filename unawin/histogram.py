@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from unawin.errors import MeasurementError
+from unawin.errors import MeasurementError, numeric_row
 
 # ------------------------------------------------------------------------------------------------
 # Defaults
@@ -182,14 +182,7 @@ def _checked_bits(bits):
 def _checked_counts(counts, bits, samples, min_end_count):
     codes = 1 << _checked_bits(bits)
 
-    try:
-        values = np.asarray(counts)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"histogram is garbled: {error}") from None
-    if values.dtype.kind not in "iuf":
-        raise MeasurementError(f"histogram is not numeric (dtype {values.dtype})")
-    if values.ndim != 1:
-        raise MeasurementError(f"histogram must be one row of counts, got shape {values.shape}")
+    values = numeric_row(counts, "histogram")
     if values.size < codes:
         raise MeasurementError(f"histogram truncated: {values.size} bins where {codes} are expected")
     if values.size > codes:

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from unawin.errors import MeasurementError
+from unawin.errors import MeasurementError, numeric_row
 
 MIN_RECORD = 8
 
@@ -88,14 +88,9 @@ def enob(sndr_db):
 
 
 def _checked_record(codes):
-    try:
-        record = np.asarray(codes)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"code record is garbled: {error}") from None
-    if record.dtype.kind not in "iuf":
-        raise MeasurementError(f"code record is not numeric (dtype {record.dtype})")
-    if record.ndim != 1 or record.size < MIN_RECORD:
-        raise MeasurementError(f"code record must be one row of {MIN_RECORD} or more values")
+    record = numeric_row(codes, "code record")
+    if record.size < MIN_RECORD:
+        raise MeasurementError(f"code record must hold {MIN_RECORD} or more values")
     record = record.astype(float)
     if not np.all(np.isfinite(record)):
         raise MeasurementError("code record holds a value that is not finite")
