@@ -66,7 +66,7 @@ The project's own rows hold the review's budgets of the blocks.
 | ladder_inl | 0.05 LSB | 0 | all four corners | schematic |
 | ladder_inl_sigma, tap T8 | 0.05 LSB | 0.0089 LSB | tt_027C_1v80, 20 samples | schematic |
 | preamp_gain | 7 | 7.29 | ss_125C_1v62 | schematic |
-| preamp_pole | 200 MHz | 224 MHz | ss_125C_1v62 | schematic |
+| preamp_pole, latch load in reset | 200 MHz | 238 MHz | ss_125C_1v62 | schematic |
 | preamp_tail_margin at INP = INN = T1 | 0.05 V | 0.062 V | ss_n40C_1v62 | schematic |
 | preamp_steered_margin | 0 V | 0.049 V | ss_125C_1v62 | schematic |
 
@@ -90,7 +90,7 @@ make test
 ```
 
 `.ci/run` installs what CI uses and calls `make test` in a clean build. In a fresh clone with an
-empty HOME it took 995 s of wall time on this machine's 8 cores (2026-12-24), most of it the four
+empty HOME it took 853 s of wall time on this machine's 8 cores (2026-12-24), most of it the four
 ramp corners and the swapped-input fault rerunning ramp_typical.
 
 ## 4. Open items
