@@ -10,14 +10,14 @@ RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM   := build/cosim/unawin_encoder_cosim.vvp
 SETUP   := build/setup.stamp
 
-.PHONY: all setup cosim logic ramp tables pytest signoff test clean
+.PHONY: all setup cosim layout layout-plot logic ramp latch-energy tables pytest signoff test clean
 
-all: setup cosim
+all: setup cosim layout
 
 # ---- measurement package and test tools ----------------------------------------------------------
 $(SETUP): pyproject.toml
 	mkdir -p $(dir $@)
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[test]"
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[test,layout]"
 	touch $@
 
 setup: $(SETUP)
@@ -29,6 +29,14 @@ $(COSIM): rtl/unawin_encoder.sv benches/cosim/unawin_encoder_cosim.sv
 
 cosim: $(COSIM)
 
+# ---- drawn core: leaf cells and the two-slice core into build/gds -------------------------------
+layout: setup
+	$(PYTHON) layout/unawin_core.py
+
+layout-plot: layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[tables]"
+	$(PYTHON) layout/plot_core.py
+
 # ---- while designing -----------------------------------------------------------------------------
 logic:
 	bash benches/logic/run.sh
@@ -36,6 +44,9 @@ logic:
 ramp: setup cosim
 	signoff sim signoff/unawin.toml ramp --corner $(CORNER)
 	$(PYTHON) benches/ramp_codes.py --list build/signoff/unawin.sim.ramp/spec/ramp/$(CORNER)
+
+latch-energy: setup layout
+	signoff sim signoff/unawin.toml latch_energy --corner $(CORNER) --samples 0
 
 tables: setup
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[tables]"
@@ -46,7 +57,7 @@ tables: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim layout
 	@status=0; for config in $(RUNS); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; \

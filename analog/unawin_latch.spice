@@ -10,8 +10,10 @@
 * ---- clock buffer ------------------------------------------------------------------------------
 XMck1n    clkb  CLK   AVSS  AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMck1p    clkb  CLK   AVDD  AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMck2n    clki  clkb  AVSS  AVSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMck2p    clki  clkb  AVDD  AVDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* second stage at the minimum too: at w 1/2 the latch took 0.256 pJ a cycle at ff_n40C_1v98, and
+* the decision time at ss_125C_1v62 moved by 2 ps when it was shrunk (latch_energy, decision)
+XMck2n    clki  clkb  AVSS  AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMck2p    clki  clkb  AVDD  AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- StrongARM ---------------------------------------------------------------------------------
 * tail in triode once on, so the pair sets the integration current

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * unawin_slice.spice           one comparator, preamplifier into latch
 * ------------------------------------------------------------------------------------------------
-* Q is high when VX > TAP. The wire loads are estimates until the slice is drawn.
+* Q is high when VX > TAP. The wire loads are those of the drawn core (unawin_core).
 
 .subckt unawin_slice VX TAP CLK NBIAS Q QB AVDD AVSS
 
@@ -9,11 +9,12 @@
 Xpreamp   VX    TAP   outp  outn  NBIAS AVDD AVSS             unawin_preamp
 Xlatch    outp  outn  CLK   Q     QB    AVDD AVSS             unawin_latch
 
-* ---- wire loads (estimates until drawn) --------------------------------------------------------
-* preamp to latch about 20 um of met1; Q runs to the slice edge and QB has a matched stub
-Cwire_outp  outp  AVSS  3f
-Cwire_outn  outn  AVSS  3f
-Cwire_q     Q     AVSS  5f
-Cwire_qb    QB    AVSS  5f
+* ---- wire loads from the drawn core ------------------------------------------------------------
+* Magic's capacitance on each net of the extracted unawin_core, coupling included, less what the
+* extracted preamp and latch hold on their own ports: the 14.6 um met3 runs and the Q risers.
+Cwire_outp  outp  AVSS  1.8f
+Cwire_outn  outn  AVSS  1.7f
+Cwire_q     Q     AVSS  1.6f
+Cwire_qb    QB    AVSS  1.8f
 
 .ends unawin_slice

@@ -115,3 +115,154 @@ that are committed now.
    section, where that vector does not exist, so ngspice printed an error and the run was void.
    The averages are now measured inside the control section over the same twenty cycles.
 
+
+6. Whole array
+--------------
+
+The figures of this section are from the schematic, from ``signoff sim signoff/unawin.toml BENCH
+--corner CORNER --samples 0`` unless a sample count is given, on the files as committed with it.
+
+6.1 Tap settling after the latch kickback
+   The kickback bench held the inputs for six cycles at each level and compared VX and the taps
+   just before each sampling edge with the same circuit clock-stopped. With the 8 kOhm ladder of
+   5.73 um units, T9 read 0.042 LSB low at tt_027C_1v80 and 0.066 LSB at ss_125C_1v62, against
+   0.05 LSB. The rising edge kicks a middle tap by about 40 mV and the falling edge by about
+   35 mV the other way, and the tap then settles with the ladder's slowest mode, its resistance
+   times the fifteen preamp inputs over pi squared (1.35 ns at tt_027C_1v80). Units of 11.46 um by
+   3.13 um halve the ladder to 4 kOhm (100 uA of reference current). The residual is now 0.008,
+   0.014, 0.020 and 0.004 LSB at tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98. VX
+   itself keeps under 0.004 LSB, because its fifteen kicks average over 1 pF behind the mux.
+
+6.2 Threshold error on the real ladder
+   The array bench bisects all fifteen trip points at once around each tap's own DC voltage. With
+   the 8 kOhm ladder the worst error was 0.081 LSB at ss_125C_1v62 (slice 8). With 4 kOhm it is
+   0.017, 0.004, 0.002 and 0.026 LSB at the four corners. At ss_n40C_1v62 the ten mismatch samples
+   give a worst DNL of 0.14 to 0.38 LSB (row array_dnl_cold, at most 0.6 LSB).
+
+6.3 Latch energy over its budget once drawn
+   The latch-alone bench (benches/latch_energy.sp, ``make latch-energy``) toggles the output on
+   every decision and integrates the latch's own supply. On the schematic, with the second clock
+   buffer at w 1/2, the latch took 0.256 pJ a cycle at ff_n40C_1v98 against the plan's budget of
+   0.25 pJ. Both clock stages at the minimum width gave 0.241 pJ there and 0.194 pJ at
+   tt_027C_1v80, and moved the decision time at ss_125C_1v62 from 0.925 to 0.923 ns. The extracted
+   latch adds about 40 fF of wiring, most of it on the supply rails, setn (5.4 fF) and clki
+   (4.4 fF), and takes 0.261 pJ at tt_027C_1v80 and 0.320 pJ at ff_n40C_1v98. The budget of
+   0.25 pJ a cycle is therefore no longer claimed. The converter's power is judged instead at
+   every corner (row power_corners, 2.4 mW), with the latches extracted, and was 2.15 mW at
+   ff_n40C_1v98 (``signoff sim signoff/unawin.toml power --corner ff_n40C_1v98``).
+
+6.4 Defects planted once in scratch copies
+   Each new row was run once on a scratch copy of the project with a defect it guards, at one
+   corner. These copies are not committed.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 25 45
+
+      * - Defect
+        - Row and corner
+        - Figure
+      * - bottom ladder unit drawn twice as long
+        - ladder_tap_error, tt_027C_1v80
+        - 8.36 mV against 1.25 mV (ladder_inl stays 0 LSB)
+      * - one preamp load 30 um against 28 um
+        - threshold_error, tt_027C_1v80
+        - 0.127 LSB against 0.1 LSB
+      * - preamp tail of 20 fingers against 12
+        - power_corners, ff_n40C_1v98
+        - 3.11 mW against 2.4 mW
+      * - the 8 kOhm ladder of 6.1
+        - kick_residual, ss_125C_1v62
+        - 0.066 LSB against 0.05 LSB
+      * - core segment of 5.73 um units in a 4 kOhm ladder
+        - core_trip_error, tt_027C_1v80 (schematic)
+        - 0.49 LSB against 0.1 LSB
+
+7. Crossings outside the four corners
+-------------------------------------
+
+The range allows crossings that the four corners do not hold. The preamp, mux and decision
+benches were run once at three of them, outside CI, from a scratch configuration that adds the
+corners below to a copy of the limits, with a command of the form ``signoff sim CONFIG BENCH
+--corner CORNER --samples 0``. The runs are from the schematic with the 8 kOhm ladder and the first
+latch clock buffer, which change neither the preamp nor the mux benches. The decision times were
+taken before the changes of 6.1 and 6.3 as well; at ss_125C_1v62 the changes moved the decision
+time by 2 ps.
+
+The figures are listed below. Limits are those of the rows at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Crossing
+     - Gain (min 7)
+     - Pole, MHz (min 200)
+     - Tail margin, V (min 0.05)
+     - Mux Ron, kOhm (max 1)
+     - Isolation, dB (min 40)
+     - Decision, ns (max 3.5)
+   * - ff, low R, 125 C, 1.62 V
+     - 5.90
+     - 299
+     - 0.158
+     - 0.206
+     - 106
+     - 0.648
+   * - tt, 125 C, 1.62 V
+     - 6.66
+     - 264
+     - 0.135
+     - 0.251
+     - 114
+     - 0.800
+   * - ss, high R, -40 C, 1.98 V
+     - 9.04
+     - 247
+     - 0.066
+     - 0.165
+     - 134
+     - 0.560
+   * - ff, low R, 27 C, 1.62 V
+     - 6.70
+     - 301
+     - 0.129
+     - not run
+     - not run
+     - 0.594
+
+The gain falls below 7 where low resistance meets high temperature. At the lowest, ff with low
+resistance at 125 C and 1.62 V, the offset bench gave a slice offset sigma of 2.32 mV over 20
+samples and 2.06 mV over 40 (``--samples 20`` and ``--samples 40``), inside the 2.5 mV budget of
+the first design review, and the decision time was 0.648 ns against 3.5 ns. The same 20 samples at
+tt_027C_1v80 gave 2.38 mV, because the pair dominates the offset and the latch's share shrinks
+only with the gain. The preamp is therefore left as it is, and this record replaces the crossing
+item that signoff/pending held.
+
+8. Drawn core
+-------------
+
+8.1 Two via cuts 10 nm apart
+   The preamp's tail and pair both drop their source strips onto the tail bus in met2. Where a
+   tail strip and a pair strip lay 10 nm apart, their two via1 cuts merged into one 0.16 um cut,
+   which the kit's deck refuses (via.1a_b). The pair's strip now stops on the tail's via pad.
+
+8.2 Joins that stopped short of the strip metal
+   In the latch, the n-to-p drain joins of the cross-coupled pair first started 0.1 um inside the
+   diffusion, short of the metal over each strip on the 1 um and 2 um fingers, so LVS found both
+   devices open. The joins now start at the middle of each strip.
+
+8.3 Dummy gates left floating
+   The dummy-finger tie of layout/devices.py stops its li 0.1 um into the diffusion. On the
+   preamp's 8 um and 12 um fingers the first contact lies closer than that, but on the latch's
+   2 um input-pair fingers it starts 0.115 um in, so the dummy gates floated. layout/latch.py
+   runs the li down to the strip.
+
+8.4 Mirrored preamps cannot abut
+   The preamp's OUTP and OUTN lines run to its cell edge, so two preamps mirrored onto a shared
+   edge would short the slices. The core leaves 1 um between them.
+
+8.5 Ladder row under the preamps
+   The ladder units grew from 5.73 um to 11.46 um wide (section 6.1), and the taller row then
+   overlapped the preamps' tap and bias lines (poly.9 and rpm.3 in Magic's rules). The lines and
+   the preamps are now placed from the top of the row.

@@ -112,3 +112,101 @@ A second reading of the plan and the specification found the case below.
      - ramp bench (rows ramp and ramp_typical) and mux bench (rows mux_ron_vtest and
        mux_isolation_vin). The mux bench fails when VX does not cover 0.68 to 1.12 V, which a
        scratch copy with the VTEST pfet held off shows at ss_n40C_1v62.
+
+3. Review of the first cut
+--------------------------
+
+The first cut was read against its netlists and benches, a waveform of the decision bench at
+ss_125C_1v62 was taken, and seven circuit defects were planted in a copy. The cases below are those
+the benches did not catch or that the drawn core needed. The last column names what covers each
+now, or the part that will cover it once built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FR1
+     - high
+     - A systematic slice offset (a latch reset device drawn long gives 18.6 mV) passes the
+       decision and offset benches, which judge a time beyond the slice's own trip point and a
+       sigma about the mean. No bench judged the offset at T1, the tap with least headroom.
+     - The fifteen thresholds are judged against VREFB + (k - 0.5) LSB at every tap and corner.
+     - array bench, row threshold_error (0.1 LSB, every corner). A preamp load 7 % long in one
+       side, planted in a scratch copy, reads 0.127 LSB at tt_027C_1v80.
+   * - FR2
+     - high
+     - The ladder's INL is taken against the line through T1 and T15, so a wrong end unit reads
+       INL 0.
+     - Each tap is judged against its own reference pins as well.
+     - ladder bench, row ladder_tap_error (1.25 mV, every corner). A bottom unit twice as long
+       reads 8.36 mV at tt_027C_1v80 while ladder_inl stays 0.
+   * - FR3
+     - medium
+     - No transistor bench gave DNL before the model.
+     - The fifteen trip points of one mismatch draw are found at once on the real ladder.
+     - array bench, row array_dnl_cold (10 samples at ss_n40C_1v62, 0.6 LSB).
+   * - FR4
+     - medium
+     - The tap and VX kick at the clock edge was measured in a three-slice harness only, and what
+       remained at the next sampling edge was not measured.
+     - The whole converter holds its inputs and is compared with itself clock-stopped.
+     - kickback bench, row kick_residual (0.05 LSB, every corner). The 8 kOhm ladder failed it
+       (design notes, 6.1) and was halved.
+   * - FR5
+     - medium
+     - The preamp gain falls to 5.9 to 6.8 where low resistance meets 125 C, outside the corners.
+     - Offset and decision time run at the worst crossing.
+     - Crossing runs in the design notes, section 7 (2.32 mV over 20 samples, 0.648 ns).
+   * - FR6
+     - low
+     - The latch energy budget was quoted from an uncommitted bench, and power was judged at
+       typical alone.
+     - The latch bench is committed, and power is judged at every corner.
+     - row power_corners (2.4 mW, every corner). The extracted latch takes 0.32 pJ a cycle at
+       ff_n40C_1v98, so the 0.25 pJ budget is no longer claimed (design notes, 6.3).
+   * - FR7
+     - high
+     - One preamp load 50 % long moves every threshold alike and cannot move the model's DNL.
+     - One ladder unit four times long.
+     - Fault on model_dnl_nominal, with the model (signoff/pending).
+   * - FR8
+     - high
+     - A core schematic built from unawin_slice carries ideal wire capacitors, so its LVS always
+       fails.
+     - analog/unawin_core.spice is written from the preamp, the latch and the kit's resistors.
+     - lvs of unawin_core passes, and the fault missing_via fails it.
+   * - FR9
+     - high
+     - CI could pass 30 minutes once the model and its fault run.
+     - Short windows around each threshold, the circuit fault on a single-run row, stage times.
+     - CI wall time in the README. The model part comes with the model.
+   * - FR10
+     - high
+     - A core row on decision time passes an offset that the layout adds.
+     - The trip points of both slices of the extracted core against their ideal taps.
+     - signoff/unawin_core.toml, row core_trip_error (0.1 LSB, every corner). A segment of the
+       old 5.73 um units in the 4 kOhm ladder reads 0.49 LSB on the schematic.
+   * - FR11
+     - medium
+     - A kickback residual taken on the ramp measures the ramp's lag and the slew after each
+       step.
+     - Inputs held in both TEST states, edges after a change skipped.
+     - kickback bench and the tests of benches/kickback_residual.py.
+   * - FR12
+     - medium
+     - A trip search in a fixed window around the ideal tap crashes when a ladder fault moves the
+       tap by a large part of an LSB.
+     - Each search is centred on its tap's own DC voltage, and a trip outside the window is an
+       error.
+     - array and core_trip benches. The ladder-unit fault on model_dnl_nominal comes with the
+       model.
+   * - FR13
+     - high
+     - Comparing the array thresholds with the transistor converter never runs the model.
+     - The model with unawin_digital is swept and compared with the transistor converter.
+     - thresholds bench, row threshold_agreement, with the model (signoff/pending).

@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------------------------------
+* unawin_core.spice            two slices around one ladder segment
+* ------------------------------------------------------------------------------------------------
+* Slices k and k+1 as drawn, mirrored about their shared edge, with the ladder's LSB between their
+* taps and one joining unit on each side. The wire loads of unawin_slice are left out, because the
+* extracted netlist carries the drawn ones.
+
+.include unawin_preamp.spice
+.include unawin_latch.spice
+
+.subckt unawin_core VX CLK NBIAS LADLO TAPLO TAPHI LADHI QLO QBLO QHI QBHI AVDD AVSS
+
+* ---- slice lo ----------------------------------------------------------------------------------
+Xpreamplo  VX      TAPLO   outplo  outnlo  NBIAS  AVDD  AVSS   unawin_preamp
+Xlatchlo   outplo  outnlo  CLK     QLO     QBLO   AVDD  AVSS   unawin_latch
+
+* ---- slice hi ----------------------------------------------------------------------------------
+Xpreamphi  VX      TAPHI   outphi  outnhi  NBIAS  AVDD  AVSS   unawin_preamp
+Xlatchhi   outphi  outnhi  CLK     QHI     QBHI   AVDD  AVSS   unawin_latch
+
+* ---- ladder segment ----------------------------------------------------------------------------
+* units as in unawin_ladder, two per LSB between the taps
+XRjoinlo   LADLO   TAPLO   AVSS   sky130_fd_pr__res_high_po  w=11.46 l=3.13
+XRlsba     TAPLO   tapmid  AVSS   sky130_fd_pr__res_high_po  w=11.46 l=3.13
+XRlsbb     tapmid  TAPHI   AVSS   sky130_fd_pr__res_high_po  w=11.46 l=3.13
+XRjoinhi   TAPHI   LADHI   AVSS   sky130_fd_pr__res_high_po  w=11.46 l=3.13
+
+* ---- row end dummies ---------------------------------------------------------------------------
+XRdummylo  AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=11.46 l=3.13
+XRdummyhi  AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=11.46 l=3.13
+
+.ends unawin_core
