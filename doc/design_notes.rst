@@ -266,3 +266,16 @@ item that signoff/pending held.
    The ladder units grew from 5.73 um to 11.46 um wide (section 6.1), and the taller row then
    overlapped the preamps' tap and bias lines (poly.9 and rpm.3 in Magic's rules). The lines and
    the preamps are now placed from the top of the row.
+
+8.6 Capacitor row too far from a substrate tap
+   The bias's second decoupling row lay 27 um from the ring at its middle, past the 15 um of
+   Magic's latch-up rule (LU.2). A p-tap row above it joins the ring. The row was first drawn
+   with met1 over it like the ring, and the NBIAS drop, which crosses it in met1, shorted NBIAS
+   to AVSS. The row is now li only.
+
+8.7 Preamp bench on the extracted netlist
+   The preamp bench reads the tail's and the pair's vdsat by device name, and the extracted
+   netlist renumbers the devices, so every preamp run failed once the preamp was drawn. The bench
+   now runs through benches/on_schematic.py, which puts the schematics of the preamp and latch
+   ahead of the extracted ones, as the schematic offset bench already did. The preamp's speed and
+   kickback are judged extracted by decision_time, kick_residual and the ramp.

@@ -17,6 +17,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import devices as dev  # noqa: E402
+import bias  # noqa: E402
 import preamp  # noqa: E402
 from devices import LI, MET1, MET2, MET3, rect, snap, via  # noqa: E402
 
@@ -373,6 +374,9 @@ def main():
     for leaf in core.dependencies(False):
         dev.write_gds(leaf, GDS_DIR)
     dev.write_gds(core, GDS_DIR)
+
+    # the bias is drawn alone, so the converter's benches can run it extracted
+    dev.write_gds(bias.draw(dev.new_library()), GDS_DIR)
     return 0
 
 

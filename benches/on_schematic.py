@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
-# offset_schematic.py          slice offset on the SPICE schematics
+# on_schematic.py              a bench deck on the SPICE schematics
 # ------------------------------------------------------------------------------------------------
-"""Run the offset deck on the SPICE schematics of the preamplifier and latch, and print offset_mv.
+"""Run a bench deck on the SPICE schematics of the preamplifier and latch, and print the named
+figures, each of which the deck must print exactly once.
+
+    python3 benches/on_schematic.py benches/offset.sp offset_mv
 
 The schematics are included ahead of $SIGNOFF_NETLIST because ngspice keeps the first definition
-of a subcircuit, so the row stays on the schematic once the slice has a layout.
+of a subcircuit, so a row stays on the schematic once the cells are drawn. The preamp bench needs
+this because it reads device operating points (vdsat), which the extracted netlist renumbers.
 """
 
 import math
@@ -16,9 +20,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "offset.sp"
 SCHEMATICS = ["unawin_preamp", "unawin_latch"]
-FIGURE = "offset_mv"
 
 # The deck's own includes nest relative paths (benches/, analog/), which ngspice finds through
 # the project root on the source path.
@@ -39,7 +41,7 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------------------------
 
 def deck_text(deck, header, netlist, root=ROOT):
-    """The offset deck with the corner's header, the schematics first, and whole include paths."""
+    """The deck with the corner's header, the schematics first, and whole include paths."""
     lines = deck.read_text().split("\n")
     body = []
     for line in lines[1:]:
@@ -54,7 +56,7 @@ def deck_text(deck, header, netlist, root=ROOT):
         body.append(line)
 
     return "\n".join([
-        "UNAWIN offset on the SPICE schematics",
+        f"UNAWIN {deck.stem} on the SPICE schematics",
         f'.include "{header}"',
         *(f'.include "{root / "analog" / (name + ".spice")}"' for name in SCHEMATICS),
         f'.include "{netlist}"',
@@ -67,50 +69,58 @@ def deck_text(deck, header, netlist, root=ROOT):
 # Log
 # ------------------------------------------------------------------------------------------------
 
-def offset_from_log(text):
-    """The single offset_mv that the deck printed. Raises on an error line or a missing figure."""
+def figures_from_log(text, names):
+    """{name: value} of the figures printed once each. Raises on an error line or a missing figure."""
     errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
     if errors:
         raise BenchError(f"ngspice reported: {errors[0]}")
-    found = re.findall(rf"(?m)^\s*{FIGURE}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise BenchError(f"expected one {FIGURE}, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"{FIGURE} is not a number: {found[0]}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{FIGURE} is {value}")
-    return value
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"expected one {name}, found {len(found)}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {found[0]}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+        figures[name] = value
+    return figures
 
 
 # ------------------------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------------------------
 
-def main():
+def main(argv=None):
+    argv = sys.argv if argv is None else argv
+    if len(argv) < 3:
+        sys.exit("usage: on_schematic.py DECK FIGURE [FIGURE ...]")
+    deck, names = Path(ROOT, argv[1]), argv[2:]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
-        sys.exit(f"offset_schematic: {missing.args[0]} is not set")
+        sys.exit(f"on_schematic: {missing.args[0]} is not set")
 
     try:
-        deck = folder / "offset_schematic.sp"
-        deck.write_text(deck_text(DECK, header, netlist))
+        run = folder / f"{deck.stem}_schematic.sp"
+        run.write_text(deck_text(deck, header, netlist))
         (folder / ".spiceinit").write_text(SPICEINIT)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+        result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, env=environment,
                                 capture_output=True, text=True)
-        (folder / "offset_schematic.log").write_text(result.stdout + result.stderr)
+        (folder / f"{deck.stem}_schematic.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"ngspice exited with {result.returncode}")
-        value = offset_from_log(result.stdout)
+        figures = figures_from_log(result.stdout, names)
     except (BenchError, OSError) as error:
-        sys.exit(f"offset_schematic: {error}")
+        sys.exit(f"on_schematic: {error}")
 
-    print(f"{FIGURE} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

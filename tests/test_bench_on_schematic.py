@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# test_bench_offset_schematic.py  schematic offset bench: deck and log
+# test_bench_on_schematic.py    decks on the schematics: deck and log
 # ------------------------------------------------------------------------------------------------
 
 import os
@@ -7,8 +7,8 @@ import stat
 
 import pytest
 
-import offset_schematic
-from offset_schematic import BenchError, deck_text, offset_from_log
+import on_schematic
+from on_schematic import BenchError, deck_text, figures_from_log
 
 LOG_TAIL = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 312
@@ -21,10 +21,25 @@ Note: Simulation executed from .control section
 # Log
 # ------------------------------------------------------------------------------------------------
 
+def offset_from_log(text):
+    return figures_from_log(text, ["offset_mv"])["offset_mv"]
+
+
 @pytest.mark.parametrize("printed", [-4.96094, 1.75781])
 def test_offset_read_with_its_sign(printed):
     text = LOG_TAIL.replace("Note:", f"offset_mv = {printed}\nNote:")
     assert offset_from_log(text) == pytest.approx(printed, abs=1e-9)
+
+
+def test_several_figures_keep_their_names():
+    text = LOG_TAIL + "gain = 7.25\npole_mhz = 231.5\ntail_margin_v = 0.062\n"
+    figures = figures_from_log(text, ["tail_margin_v", "gain"])
+    assert figures == {"tail_margin_v": pytest.approx(0.062), "gain": pytest.approx(7.25)}
+
+
+def test_one_missing_figure_among_several_fails():
+    with pytest.raises(BenchError, match="expected one pole_mhz, found 0"):
+        figures_from_log(LOG_TAIL + "gain = 7.25\n", ["gain", "pole_mhz"])
 
 
 def test_missing_figure_fails():
@@ -109,13 +124,14 @@ def run_main(tmp_path, monkeypatch, output, code):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("PDK_ROOT", "/kit")
-    return offset_schematic.main()
+    return on_schematic.main(["on_schematic.py", "benches/offset.sp", "offset_mv"])
 
 
 def test_command_prints_the_figure(tmp_path, monkeypatch, capsys):
     assert run_main(tmp_path, monkeypatch, LOG_TAIL + "offset_mv = -2.5\n", 0) == 0
     assert capsys.readouterr().out.strip() == "offset_mv = -2.5"
     assert (tmp_path / "offset_schematic.sp").exists()
+    assert (tmp_path / "offset_schematic.log").exists()
 
 
 @pytest.mark.parametrize("output, code", [
@@ -133,5 +149,11 @@ def test_command_fails_without_a_clean_figure(tmp_path, monkeypatch, capsys, out
 def test_command_without_signoff_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit) as stop:
-        offset_schematic.main()
+        on_schematic.main(["on_schematic.py", "benches/offset.sp", "offset_mv"])
     assert "SIGNOFF_DIR" in str(stop.value.code)
+
+
+def test_command_without_figures_fails():
+    with pytest.raises(SystemExit) as stop:
+        on_schematic.main(["on_schematic.py", "benches/offset.sp"])
+    assert "usage" in str(stop.value.code)
