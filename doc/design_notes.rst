@@ -75,8 +75,8 @@ that are committed now.
 
 3.2 Slow decisions below 2 mV
    With pfet_01v8 in the cross-coupled pair, both StrongARM outputs fell past the buffer threshold
-   below about 2 mV of input before the pfets (|VT| near 1 V at ss and 1.62 V) began to
-   regenerate. Set and reset were then asserted together, and Q waited about 0.3 ns for the losing
+   below about 2 mV of input before the pfets (threshold magnitude near 1 V at ss and 1.62 V)
+   began to regenerate. Set and reset were then asserted together, and Q waited about 0.3 ns for the losing
    side to recover (1.39 ns at 1 mV at ss_125C_1v62). Cross-coupled pfet_01v8_lvt removed the kink
    (1.15 ns at 1 mV) and left the latch offset at 3.7 mV.
 
@@ -119,8 +119,9 @@ that are committed now.
 6. Whole array
 --------------
 
-The figures of this section are from the schematic, from ``signoff sim signoff/unawin.toml BENCH
---corner CORNER --samples 0`` unless a sample count is given, on the files as committed with it.
+The figures of sections 6.1 to 6.4 are from the schematic, from ``signoff sim signoff/unawin.toml
+BENCH --corner CORNER --samples 0`` unless a sample count is given, on the files as committed with
+it; section 6.3 gives its extracted figures and section 6.5 those of the CI run.
 
 6.1 Tap settling after the latch kickback
    The kickback bench held the inputs for six cycles at each level and compared VX and the taps
@@ -177,6 +178,18 @@ The figures of this section are from the schematic, from ``signoff sim signoff/u
       * - core segment of 5.73 um units in a 4 kOhm ladder
         - core_trip_error, tt_027C_1v80 (schematic)
         - 0.49 LSB against 0.1 LSB
+
+6.5 The whole-array rows with the drawn slices
+   Sections 6.1 and 6.2 were run with the schematic slices. In the clean-clone CI run of
+   2026-12-25 (``.ci/run``, ``signoff run signoff/unawin.toml``), the array and kickback decks
+   ran on the preamp, latch and bias as Magic extracted them, with the ladder and the mux from
+   the schematic. threshold_error was 0.024, 0.009, 0.010 and 0.053 LSB and kick_residual 0.017,
+   0.029, 0.044 and 0.009 LSB at tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98, and
+   the ten samples of array_dnl_cold gave 0.16 to 0.38 LSB. The kickback residual at
+   ss_125C_1v62 rose from 0.020 to 0.044 LSB, 0.006 LSB inside its limit. Between the two runs
+   the preamp, latch and bias became extracted and the slice wire loads took the extracted core's
+   values. Drawing the ladder adds its own wiring to the taps, so kick_residual is the row to
+   watch when the ladder is drawn.
 
 7. Crossings outside the four corners
 -------------------------------------
@@ -279,3 +292,13 @@ item that signoff/pending held.
    now runs through benches/on_schematic.py, which puts the schematics of the preamp and latch
    ahead of the extracted ones, as the schematic offset bench already did. The preamp's speed and
    kickback are judged extracted by decision_time, kick_residual and the ramp.
+
+8.8 Bias diode outside the tails' row
+   The plan put the preamp tail and the bias diode in one row with dummies. One diode in
+   unawin_bias feeds the fifteen tails across the array, and the core holds two slices, so the
+   diode is drawn in unawin_bias with a dummy finger at each end, and each tail in its own
+   preamp's row with a dummy finger at each end. A mismatch between diode and tail moves that
+   slice's tail current, so its gain and its power, and its offset only at second order through
+   the pair's overdrive. The tail current's effects are judged with the drawn bias, preamp and
+   latch at every corner by decision_time, power_corners and the ramp. No row judges the
+   placement itself, as the extraction carries no gradient.

@@ -10,7 +10,8 @@ by the sine-histogram method.
 ## 1. Block diagram
 
 The converter is fifteen comparator slices on one input node, a resistor ladder, a bias mirror and
-a test-input mux, followed by the logic.
+a test-input mux, followed by the logic. Two adjacent slices with the ladder segment between their
+taps are drawn as the core (`unawin_core`), the pair that the array repeats.
 
 ```
 VIN ──┐                                                     ┌──────────── logic ────────────┐
@@ -20,69 +21,138 @@ VTEST ┘   (TEST)            ├─ slice 2 ── Q2 ──┼─────�
                             └─ slice 15 ─ Q15 ─┘             └───────────────────────────────┘
 VREFT ─ unawin_ladder (T1..T15) ─ VREFB     slice k = unawin_preamp (VX against Tk) + unawin_latch
 IBIAS ─ unawin_bias ─ NBIAS → 15 preamp tails
+
+drawn core, unawin_core (two slices mirrored about their shared edge):
+   ┌──────────────────────── guard ring ────────────────────────┐
+   │  latch k                      │  latch k+1                 │
+   │  preamp k: loads, ABBA pair,  │  preamp k+1: loads, ABBA   │
+   │  tail row with dummies        │  pair, tail row            │
+   │  dummy · join · LSB/2 · LSB/2 · join · dummy  (ladder row) │
+   └────────────────────────────────────────────────────────────┘
 ```
 
-The blocks are hand-written SPICE subcircuits on the kit's devices, one a file in `analog/`.
+The blocks are hand-written SPICE subcircuits on the kit's devices, one a file in `analog/`, and
+the drawn cells are gdstk scripts in `layout/`.
 
 | Block | File | Contents |
 |---|---|---|
-| unawin_ladder | analog/unawin_ladder.spice | 32 res_high_po units of half an LSB, taps at VREFB + (k - 0.5) LSB |
+| unawin_ladder | analog/unawin_ladder.spice | 32 res_high_po units of half an LSB (11.46 um by 3.13 um, 123 Ohm, 4 kOhm in all), taps at VREFB + (k - 0.5) LSB |
 | unawin_mux | analog/unawin_mux.spice | two low-threshold transmission gates and their select buffer |
-| unawin_bias | analog/unawin_bias.spice | diode at the 20 uA bench bias, filtered and decoupled NBIAS |
-| unawin_preamp | analog/unawin_preamp.spice | nfet_01v8_lvt pair, res_high_po loads, mirrored tail |
-| unawin_latch | analog/unawin_latch.spice | clock buffer, StrongARM, set-reset latch, output buffer |
-| unawin_slice | analog/unawin_slice.spice | preamp into latch, with estimated wire loads |
-| unawin_adc | analog/unawin_adc.spice | the analog array, with estimated wire loads |
+| unawin_bias | analog/unawin_bias.spice, layout/bias.py | diode at the 20 uA bench bias, filtered and decoupled NBIAS |
+| unawin_preamp | analog/unawin_preamp.spice, layout/preamp.py | nfet_01v8_lvt pair, res_high_po loads, mirrored tail |
+| unawin_latch | analog/unawin_latch.spice, layout/latch.py | clock buffer, StrongARM, set-reset latch, output buffer |
+| unawin_slice | analog/unawin_slice.spice | preamp into latch, with the wire loads read from the extracted core |
+| unawin_adc | analog/unawin_adc.spice | the analog array |
+| unawin_core | analog/unawin_core.spice, layout/unawin_core.py | two slices and their ladder segment with dummies, the drawn core |
 | unawin_encoder | rtl/unawin_encoder.sv | capture, bubble correction and count of ones |
 
 ## 2. Results
 
-The table below is taken from spec/table.md of the `signoff run signoff/unawin.toml` that
-`.ci/run` made in a fresh clone on 2026-12-24. Every transistor figure comes from the SPICE
-schematic with estimated wire loads; nothing is drawn or extracted yet, and the model rows wait
-for the real-number model.
+The tables below are taken from spec/table.md and spec/values.csv of the `signoff run` of each
+configuration that `.ci/run` made in a fresh clone with an empty HOME on 2026-12-25 (the run of
+section 4). The column "From" says which netlist each figure comes from:
+
+- *extracted*: the preamp, latch and bias are the netlists that Magic extracted from the drawn
+  cells (capacitance only), and the bench holds nothing else of the converter;
+- *extracted slices*: the same extracted preamps, latches and bias, with the ladder, the mux and
+  the slice wires from the SPICE schematic, as the ladder and the mux are not drawn yet (signoff
+  lists these as "met on the schematic" for that reason);
+- *schematic*: the SPICE schematic alone;
+- *extracted core*: the whole of unawin_core as drawn.
+
+The model rows wait for the real-number model, and the flow rows for the logic's flow.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| ramp: missing codes plus reversals, VIN and VTEST ramps | 0 codes | 0 | all four corners | schematic |
-| ramp_typical | 0 codes | 0 | tt_027C_1v80 | schematic |
-| decision_time at 1 mV beyond the trip point | 3.5 ns | 0.925 ns | ss_125C_1v62 | schematic |
-| decision_time_stretch | 2 ns | 0.925 ns | ss_125C_1v62 | schematic |
-| offset_sigma (to be judged extracted) | 4 mV | 2.07 mV | tt_027C_1v80, 40 samples | schematic |
-| offset_sigma_schematic | 4 mV | 2.07 mV | tt_027C_1v80, 40 samples | schematic |
-| offset_sigma_cold (own row) | 4 mV | 1.99 mV | ss_n40C_1v62, 40 samples | schematic |
-| power, AVDD at 100 MS/s | 2.4 mW | 1.84 mW | tt_027C_1v80 | schematic |
+| ramp: missing codes plus reversals, VIN and VTEST ramps | 0 codes | 0 | all four corners | extracted slices |
+| ramp_typical | 0 codes | 0 | tt_027C_1v80 | extracted slices |
+| decision_time at 1 mV beyond the trip point | 3.5 ns | 1.331 ns | ss_125C_1v62 | extracted |
+| decision_time_stretch | 2 ns | 1.331 ns | ss_125C_1v62 | extracted |
+| offset_sigma | 4 mV | 2.04 mV | tt_027C_1v80, 40 samples | extracted |
+| offset_sigma_schematic | 4 mV | 1.98 mV | tt_027C_1v80, 40 samples | schematic |
+| power, AVDD at 100 MS/s | 2.4 mW | 1.93 mW | tt_027C_1v80 | extracted slices |
 | logic_failures (encoder only) | 0 checks | 0 | RTL | Icarus |
 | model_dnl, model_dnl_error, model_sndr, model_sndr_nyquist | 0.6 LSB, 0.1 LSB, 23.5 dB, 22 dB | not measured | ss_n40C_1v62 | model, not built |
 | threshold_agreement | 0.2 LSB | not measured | tt_027C_1v80 | model, not built |
 | flow_period, flow_setup_slack, flow_hold_slack, flow_violations | 10 ns, 0 ns, 0 ns, 0 | not measured | slow and fast Liberty | flow, not built |
 
-The project's own rows hold the review's budgets of the blocks.
+The decision time is 0.847, 1.273, 1.331 and 0.604 ns at tt_027C_1v80, ss_n40C_1v62,
+ss_125C_1v62 and ff_n40C_1v98; on the schematic it was 0.925 ns at ss_125C_1v62, so the drawn
+wiring adds about 0.4 ns there.
+
+The project's own rows hold the review's budgets of the blocks and the whole array.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
+| offset_sigma_cold | 4 mV | 2.00 mV | ss_n40C_1v62, 40 samples | extracted |
+| power_corners, AVDD at 100 MS/s, the datasheet's maximum | 2.4 mW | 2.15 mW | ff_n40C_1v98 | extracted slices |
+| threshold_error, fifteen thresholds on the real ladder | 0.1 LSB | 0.053 LSB | ff_n40C_1v98 | extracted slices |
+| array_dnl_cold, ten mismatch samples | 0.6 LSB | 0.383 LSB | ss_n40C_1v62, sample 3 | extracted slices |
+| kick_residual, VX and taps at the sampling edge | 0.05 LSB | 0.044 LSB | ss_125C_1v62 | extracted slices |
+| core_trip_error, both slices of the drawn core | 0.1 LSB | 0.045 LSB | ff_n40C_1v98 | extracted core |
 | mux_ron_vin, mux_ron_vtest over VX 0.68 to 1.12 V | 1 kOhm | 0.629 kOhm | ss_n40C_1v62 | schematic |
 | mux_isolation_vin, mux_isolation_vtest at 10 MHz | 40 dB | 120.5 dB | ss_125C_1v62 | schematic, no wire coupling |
 | ladder_inl | 0.05 LSB | 0 | all four corners | schematic |
-| ladder_inl_sigma, tap T8 | 0.05 LSB | 0.0089 LSB | tt_027C_1v80, 20 samples | schematic |
-| preamp_gain | 7 | 7.29 | ss_125C_1v62 | schematic |
+| ladder_tap_error, each tap against its own reference pins | 1.25 mV | 0 | all four corners | schematic |
+| ladder_inl_sigma, tap T8 | 0.05 LSB | 0.0063 LSB | tt_027C_1v80, 20 samples | schematic |
+| preamp_gain | 7 | 7.32 | ss_125C_1v62 | schematic |
 | preamp_pole, latch load in reset | 200 MHz | 238 MHz | ss_125C_1v62 | schematic |
 | preamp_tail_margin at INP = INN = T1 | 0.05 V | 0.062 V | ss_n40C_1v62 | schematic |
-| preamp_steered_margin | 0 V | 0.049 V | ss_125C_1v62 | schematic |
+| preamp_steered_margin | 0 V | 0.044 V | ss_125C_1v62 | schematic |
 
-The isolation is that of the schematic, whose gates sit on AC-grounded rails and which has no
-coupling between the input and VX wires, so it will fall once the mux is drawn.
+Per corner, in the order tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_n40C_1v98: threshold_error
+0.024, 0.009, 0.010 and 0.053 LSB; kick_residual 0.017, 0.029, 0.044 and 0.009 LSB; core_trip_error
+0.032, 0.013, 0.010 and 0.045 LSB; power 1.93, 1.63, 1.72 and 2.15 mW. The ten samples of
+array_dnl_cold give 0.16 to 0.38 LSB. The kickback residual at ss_125C_1v62 was 0.020 LSB with the
+schematic slices and is 0.044 LSB with the extracted ones, 0.006 LSB inside its limit.
 
-## 3. Getting started
+The preamp bench runs on the schematics (benches/on_schematic.py), because it reads device
+operating points by name. The mux isolation is that of the schematic, whose gates sit on
+AC-grounded rails and which has no coupling between the input and VX wires, so it will fall once
+the mux is drawn.
+
+## 3. Drawn core
+
+![unawin_core as drawn](doc/plots/unawin_core.png)
+
+The plot is drawn from build/gds/unawin_core.gds by layout/plot_core.py (`make layout-plot`).
+The core is 49.2 um by 70.2 um to the outer edge of its guard ring (3484 um2 by signoff's
+measure of the cell): slice k and slice k + 1 mirrored about their shared edge, 1 um apart, each a
+latch over its preamp, above one row of ladder units. Its ports are VX, CLK,
+NBIAS, LADLO, TAPLO, TAPHI, LADHI, QLO, QBLO, QHI, QBHI, AVDD and AVSS. The leaf cells are
+unawin_preamp (766 um2), unawin_latch (292 um2) and unawin_bias (1967 um2).
+
+The offset sets the matching:
+
+- the preamp pair is interdigitated common-centroid (ABBA), every finger with the same current
+  direction, with a dummy finger at each end;
+- the two load resistors lie side by side with a dummy unit at each end;
+- the latch's input pair and its cross-coupled pairs are symmetric about the slice's axis;
+- the preamp tail lies in its own row with a dummy finger at each end; the bias diode is drawn in
+  unawin_bias, with a dummy finger at each end, and not in the tails' row (design notes,
+  section 8.8);
+- the ladder segment (a joining unit, the two units of the LSB, a joining unit) lies in one row
+  with a dummy unit at each end.
+
+`signoff run signoff/unawin_core.toml` checks the core and the three leaf cells: DRC is clean in
+the kit's KLayout deck and in Magic's full rules, LVS matches against analog/unawin_core.spice and
+the leaf schematics, and the extracted core's two trip points lie within 0.045 LSB of
+VREFB + (k - 0.5) LSB and VREFB + (k + 0.5) LSB at every corner (row core_trip_error). Its fault,
+a via dropped from the core by a patch to layout/unawin_core.py, fails LVS as it should. The
+wire loads between preamp and latch in unawin_slice are the values read from the extracted core.
+
+## 4. Getting started
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off, installed with the
-machine image), ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Python 3 with NumPy,
-and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only
+machine image), ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Python 3 with NumPy
+and gdstk, and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Two commands do the whole set-up on a fresh machine. The first simulates the converter on a ramp
 at the typical corner and prints its codes (about 7 minutes). The second runs the tests: the Python
-tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+tests, `make layout` (the GDS of the leaf cells and the core into build/gds/), then `signoff run`
+on each configuration in `signoff/` (signoff/unawin.toml for the converter, signoff/unawin_core.toml
+for the drawn core), then prints `signoff/pending`.
 
 ```
 make ramp
@@ -90,16 +160,32 @@ make test
 ```
 
 `.ci/run` installs what CI uses and calls `make test` in a clean build. In a fresh clone with an
-empty HOME it took 853 s of wall time on this machine's 8 cores (2026-12-24), most of it the four
-ramp corners and the swapped-input fault rerunning ramp_typical.
+empty HOME on 2026-12-25 it took 1167 s of wall time on this machine's 8 cores (106 CPU-minutes),
+with signoff/unawin.toml ending `SIGNOFF OPEN` on the pending rows alone and
+signoff/unawin_core.toml ending `SIGNOFF PASS`. Its stages took:
 
-## 4. Open items
+| Stage | Time |
+|---|---|
+| signoff/unawin.toml, spec (31 rows, the array and kickback decks among them) | 781 s |
+| signoff/unawin.toml, faults (bubble_neighbour, swapped_preamp_inputs) | 346 s |
+| signoff/unawin_core.toml, pex, lvs, drc, spec and faults | 27 s (1, 1, 5, 18 and 2 s) |
+| Python tests | 5 s |
+| packages, `make layout`, the encoder build and the rest | 8 s |
+
+## 5. Open items
 
 The file `signoff/pending` lists every row of the specification that is not met yet, with its
 figure and reason, and every part that is not built yet (the real-number model, the histogram
-engine, the logic flow, the drawn core and the faults that come with them). CI prints it. It also
-lists a case found outside the four corners: the preamp gain falls to 5.9 to 6.8 where low
-resistance meets 125 C (tt at 125 C, ff at 27 C and 125 C), which the corners do not hold.
+engine, the logic top, the logic flow and the fault that comes with the model). CI prints it.
+The ladder and the mux are not drawn, so the whole-array rows run on extracted slices with the
+schematic ladder and mux.
+
+The crossings that the four corners do not hold (ff with low resistance at 125 C and 1.62 V, tt at
+125 C and 1.62 V, ss with high resistance at -40 C and 1.98 V) were run once outside CI; the
+preamp gain falls to 5.90 at the first, where the offset sigma stays 2.32 mV over 20 samples and
+the decision time 0.648 ns. The runs and their commands are in doc/design_notes.rst, section 7.
+The latch energy budget of 0.25 pJ a cycle is no longer claimed, as the extracted latch takes
+0.320 pJ at ff_n40C_1v98; power is judged at every corner instead (design notes, section 6.3).
 
 One test case of the measurement package is a listed miss, marked `xfail` in
 `tests/test_spectrum.py`: the ideal 4-bit quantizer does not come within 0.2 dB of
@@ -108,11 +194,12 @@ of a sine is not uniform noise, and that sine also overloads code 15 by 0.05 LSB
 24.70 dB, 0.64 dB under the formula. The SNDR code agrees with a direct integral over the sine's
 phase within 0.05 dB in the test beside it.
 
-## 5. Documents
+## 6. Documents
 
 | File | Contents |
 |---|---|
-| doc/design_review.rst | failing cases found in the reviews of the plan, with their fixes and the runs that cover them |
-| doc/design_notes.rst | design failures met while building, with cause and fix |
-| doc/plots/ | gm/ID tables and the StrongARM decision time, from `make tables` |
+| doc/design_review.rst | failing cases found in the reviews, with their fixes and the rows or runs that cover them (section 3: the corners-and-mismatch review, FR1 to FR13) |
+| doc/design_notes.rst | design failures met while building, with cause and fix; the whole array (section 6), the crossings (section 7) and the drawn core (section 8) |
+| doc/plots/ | gm/ID tables and the StrongARM decision time (`make tables`), the drawn core (`make layout-plot`) |
 | tables/ | the swept tables that the device comments cite, with their generators |
+| layout/ | gdstk scripts of the drawn cells: device shapes, preamp, latch, bias and the core |
