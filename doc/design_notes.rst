@@ -175,6 +175,9 @@ it; section 6.3 gives its extracted figures and section 6.5 those of the CI run.
       * - the 8 kOhm ladder of 6.1
         - kick_residual, ss_125C_1v62
         - 0.066 LSB against 0.05 LSB
+      * - ladder unit XR7b (mid7 to T8) four times long
+        - array_dnl_cold, ss_n40C_1v62, ``--samples 2``
+        - 0.755 and 0.771 LSB against 0.6 LSB (0.911 LSB at the nominal draw)
       * - core segment of 5.73 um units in a 4 kOhm ladder
         - core_trip_error, tt_027C_1v80 (schematic)
         - 0.49 LSB against 0.1 LSB
