@@ -9,7 +9,9 @@ RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 COSIM   := build/cosim/unawin_encoder_cosim.vvp
 SETUP   := build/setup.stamp
+GDS     := build/gds/unawin_core.gds
 
+.DELETE_ON_ERROR:
 .PHONY: all setup cosim layout layout-plot logic ramp latch-energy tables pytest signoff test clean
 
 all: setup cosim layout
@@ -30,8 +32,11 @@ $(COSIM): rtl/unawin_encoder.sv benches/cosim/unawin_encoder_cosim.sv
 cosim: $(COSIM)
 
 # ---- drawn core: leaf cells and the two-slice core into build/gds -------------------------------
-layout: setup
+# one run of the script writes every GDS, so the core's file stands for all of them
+$(GDS): $(wildcard layout/*.py) $(SETUP)
 	$(PYTHON) layout/unawin_core.py
+
+layout: $(GDS)
 
 layout-plot: layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[tables]"
