@@ -121,7 +121,8 @@ that are committed now.
 
 The figures of sections 6.1 to 6.4 are from the schematic, from ``signoff sim signoff/unawin.toml
 BENCH --corner CORNER --samples 0`` unless a sample count is given, on the files as committed with
-it; section 6.3 gives its extracted figures and section 6.5 those of the CI run.
+it; section 6.3 gives its extracted figures, section 6.5 those of the CI run, and the table of
+6.4 says where a run had the extracted cells.
 
 6.1 Tap settling after the latch kickback
    The kickback bench held the inputs for six cycles at each level and compared VX and the taps
@@ -176,8 +177,9 @@ it; section 6.3 gives its extracted figures and section 6.5 those of the CI run.
         - kick_residual, ss_125C_1v62
         - 0.066 LSB against 0.05 LSB
       * - ladder unit XR7b (mid7 to T8) four times long
-        - array_dnl_cold, ss_n40C_1v62, ``--samples 2``
-        - 0.755 and 0.771 LSB against 0.6 LSB (0.911 LSB at the nominal draw)
+        - array_dnl_cold, ss_n40C_1v62, ``--samples 2``, extracted preamps, latches and bias
+        - 0.755 and 0.771 LSB against 0.6 LSB (0.911 LSB at the nominal draw); the search
+          followed the moved tap and reported no fault
       * - core segment of 5.73 um units in a 4 kOhm ladder
         - core_trip_error, tt_027C_1v80 (schematic)
         - 0.49 LSB against 0.1 LSB

@@ -149,7 +149,8 @@ now, or the part that will cover it once built.
      - medium
      - No transistor bench gave DNL before the model.
      - The fifteen trip points of one mismatch draw are found at once on the real ladder.
-     - array bench, row array_dnl_cold (10 samples at ss_n40C_1v62, 0.6 LSB).
+     - array bench, row array_dnl_cold (10 samples at ss_n40C_1v62, 0.6 LSB). One ladder unit
+       four times long, planted in a scratch copy, reads 0.771 LSB (design notes, 6.4).
    * - FR4
      - medium
      - The tap and VX kick at the clock edge was measured in a three-slice harness only, and what
@@ -203,8 +204,9 @@ now, or the part that will cover it once built.
        tap by a large part of an LSB.
      - Each search is centred on its tap's own DC voltage, and a trip outside the window is an
        error.
-     - array and core_trip benches. The ladder-unit fault on model_dnl_nominal comes with the
-       model.
+     - array and core_trip benches. With one ladder unit four times long in a scratch copy, the
+       array search followed the moved tap and finished with no fault (design notes, 6.4). The
+       ladder-unit fault on model_dnl_nominal comes with the model.
    * - FR13
      - high
      - Comparing the array thresholds with the transistor converter never runs the model.
