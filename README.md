@@ -159,18 +159,26 @@ make ramp
 make test
 ```
 
-`.ci/run` installs what CI uses and calls `make test` in a clean build. In a fresh clone with an
-empty HOME on 2026-12-25 it took 1167 s of wall time on this machine's 8 cores (106 CPU-minutes),
-with signoff/unawin.toml ending `SIGNOFF OPEN` on the pending rows alone and
-signoff/unawin_core.toml ending `SIGNOFF PASS`. Its stages took:
+`.ci/run` installs what CI uses and calls `make test` in a clean build. It ran twice in a fresh
+clone with an empty HOME on 2026-12-25, on this machine's 8 cores: at commit 8d57fe7 (the run
+whose figures section 2 gives) and again at a30a394, after the Makefile drew the GDS once instead
+of twice. Every row's worst figure in spec/table.md was the same in both, with
+signoff/unawin.toml ending `SIGNOFF OPEN` on the pending rows alone and signoff/unawin_core.toml
+ending `SIGNOFF PASS`. Their stages took:
 
-| Stage | Time |
-|---|---|
-| signoff/unawin.toml, spec (31 rows, the array and kickback decks among them) | 781 s |
-| signoff/unawin.toml, faults (bubble_neighbour, swapped_preamp_inputs) | 346 s |
-| signoff/unawin_core.toml, pex, lvs, drc, spec and faults | 27 s (1, 1, 5, 18 and 2 s) |
-| Python tests | 5 s |
-| packages, `make layout`, the encoder build and the rest | 8 s |
+| Stage | 8d57fe7 | a30a394 |
+|---|---|---|
+| whole of `.ci/run` (wall time) | 1167 s | 1284 s |
+| CPU time | 106 min | 107 min |
+| signoff/unawin.toml, spec (31 rows, the array and kickback decks among them) | 781 s | 787 s |
+| signoff/unawin.toml, faults (bubble_neighbour, swapped_preamp_inputs) | 346 s | 450 s |
+| signoff/unawin_core.toml, pex, lvs, drc, spec and faults | 27 s | 33 s |
+| Python tests | 5 s | 6 s |
+| packages, `make layout`, the encoder build and the rest | 8 s | 8 s |
+
+The faults stage is almost all the one ramp at tt_027C_1v80 that swapped_preamp_inputs runs again
+on a single core, and its time moved by 104 s between the two runs on the same decks and cells. CI thus
+stands at 19.5 to 21.4 minutes, at or just over the 20 minutes left for it before the model.
 
 ## 5. Open items
 
