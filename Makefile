@@ -12,7 +12,7 @@ SETUP   := build/setup.stamp
 GDS     := build/gds/unawin_core.gds
 
 .DELETE_ON_ERROR:
-.PHONY: all setup cosim layout layout-plot logic ramp latch-energy tables pytest signoff test clean
+.PHONY: all setup cosim layout layout-plot logic flow ramp model thresholds latch-energy tables plots pytest signoff test clean
 
 all: setup cosim layout
 
@@ -46,6 +46,15 @@ layout-plot: layout
 logic:
 	bash benches/logic/run.sh
 
+flow:
+	bash flow/run.sh
+
+model: setup layout
+	signoff sim -j 1 signoff/unawin.toml model --corner $(or $(MODEL_CORNER),ss_n40C_1v62) --samples 0
+
+thresholds: setup cosim layout
+	signoff sim signoff/unawin.toml thresholds --corner tt_027C_1v80
+
 ramp: setup cosim
 	signoff sim signoff/unawin.toml ramp --corner $(CORNER)
 	$(PYTHON) benches/ramp_codes.py --list build/signoff/unawin.sim.ramp/spec/ramp/$(CORNER)
@@ -57,6 +66,11 @@ tables: setup
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[tables]"
 	$(PYTHON) tables/gmid.py
 	$(PYTHON) tables/strongarm.py
+
+# ---- datasheet curves from the last signoff run of the converter ---------------------------------
+plots: setup
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -e ".[tables]"
+	$(PYTHON) doc/plot_datasheet.py $(or $(RUN),build/signoff/unawin)
 
 # ---- tests ---------------------------------------------------------------------------------------
 pytest: setup

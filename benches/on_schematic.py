@@ -40,8 +40,8 @@ class BenchError(Exception):
 # Deck
 # ------------------------------------------------------------------------------------------------
 
-def deck_text(deck, header, netlist, root=ROOT):
-    """The deck with the corner's header, the schematics first, and whole include paths."""
+def deck_text(deck, header, netlist, root=ROOT, schematics=SCHEMATICS):
+    """The deck with the corner's header, the schematics (if any) first, and whole include paths."""
     lines = deck.read_text().split("\n")
     body = []
     for line in lines[1:]:
@@ -56,9 +56,9 @@ def deck_text(deck, header, netlist, root=ROOT):
         body.append(line)
 
     return "\n".join([
-        f"UNAWIN {deck.stem} on the SPICE schematics",
+        f"UNAWIN {deck.stem} on the SPICE schematics" if schematics else f"UNAWIN {deck.stem}",
         f'.include "{header}"',
-        *(f'.include "{root / "analog" / (name + ".spice")}"' for name in SCHEMATICS),
+        *(f'.include "{root / "analog" / (name + ".spice")}"' for name in schematics),
         f'.include "{netlist}"',
         *body,
         ".end",

@@ -1,0 +1,57 @@
+UNAWIN VX load against VX
+* ------------------------------------------------------------------------------------------------
+* vx_load.sp                   VX load of the whole converter against VX
+* ------------------------------------------------------------------------------------------------
+* The converter is unawin_adc with VX brought out as a port (unawin_adc_vx, written by the bench
+* from unawin_adc), so VX carries the mux, the fifteen slices on the real ladder and the 40 fF
+* wire. CLK is held low, the latches' state between decisions.
+*
+* VIN ramps through the window and C = I(VIN) / (dV(VX)/dt), the load that the sine meets with
+* the preamplifiers' Miller gain. One transient serves, because every DC or AC point of this
+* circuit falls back to gmin stepping (about 1.5 s each at ss_n40C_1v62).
+
+.include analog/unawin_slice.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ---- supplies, references and bias -------------------------------------------------------------
+Vavdd     avdd        0  {vdd}
+Vdvdd     dvdd        0  {dvdd}
+Vreft     vreft_src   0  {vreft}
+Vrefb     vrefb_src   0  {vrefb}
+Rreft     vreft_src   vreft  20
+Rrefb     vrefb_src   vrefb  20
+Vbsup     bias_supply 0  {vdd}
+Ibias     bias_supply ibias  {ibias}
+Vclk      clk         0  0
+Vtest     test_src    0  0
+Xtest1    test_src 0 0 dvdd dvdd test_b sky130_fd_sc_hd__inv_2
+Xtest2    test_b   0 0 dvdd dvdd test   sky130_fd_sc_hd__inv_2
+
+* ---- VIN ramp through the harness source resistance --------------------------------------------
+* 10 mV/ns, the steepest slope of the fs/10 sine. A ramp three times slower read up to 10 % less
+* load at the top of the window (ss_n40C_1v62), where the steered preamplifiers settle slowly.
+Vvin      vin_src     0  pwl(0 0.62 5n 0.62 61n 1.18)
+Vvtest    vtest_src   0  0.9
+Rvin      vin_src     vin    {rsource_vin}
+Rvtest    vtest_src   vtest  {rsource_vtest}
+
+* ---- converter with VX brought out -------------------------------------------------------------
+Xadc vin vtest test vreft vrefb ibias clk
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 avdd 0 vx unawin_adc_vx
+
+.control
+set num_threads=1
+save v(vx) i(vvin)
+tran 1n 61n
+let load_ff = -i(vvin) / deriv(v(vx)) * 1e15
+set count = 0
+foreach level 0.66 0.70 0.74 0.78 0.82 0.86 0.90 0.94 0.98 1.02 1.06 1.10 1.14
+  let next = $count + 1
+  set count = $&next
+  meas tran at_level when v(vx)=$level rise=1
+  meas tran load_at find load_ff at=$&at_level
+  echo "load_v_$count = $level"
+  echo "load_ff_$count = $&load_at"
+end
+.endc
+.end

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# model_bench.py               model DNL and SNDR through unawin_digital
+# ------------------------------------------------------------------------------------------------
+"""Measures the model's parameters at this corner and draw, then runs the model with
+unawin_digital in Icarus twice and prints the figures as "name = value".
+
+Test mode: a sine on VTEST centred on 0.8875 V with 0.2 V amplitude, which passes T1 and T15 by
+25 mV (UNAWIN architecture, Transfer function), coherent over the engine's 2^17 samples. The
+serial frame is decoded and analysed by the sine-histogram method:
+
+    dnl_max_lsb    = max over codes |DNL_histogram|               (end codes discarded)
+    dnl_error_lsb  = max over codes |DNL_histogram - DNL_thresholds|
+
+where DNL_thresholds comes from the model's own thresholds by the package's threshold_linearity.
+
+Normal mode: a -0.5 dBFS sine on VIN centred on 0.900 V, coherent over 4096 samples with a prime
+cycle count, near fs/10 (sndr_db) and near fs/2 (sndr_nyquist_db).
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+from model_parameters import ModelError, measure, run_model, timed, write_parameters
+
+from unawin import (MeasurementError, coherent_cycles, decode_stream, sine_histogram, sndr,
+                    threshold_linearity, worst)
+
+BITS      = 4
+SLICES    = 15
+FS        = 100e6
+HISTOGRAM = 1 << 17
+RECORD    = 4096
+
+# test mode and normal mode sines (UNAWIN architecture, Transfer function)
+TEST_CENTRE     = 0.8875
+TEST_AMPLITUDE  = 0.2
+TEST_FREQUENCY  = 1e6
+SINE_CENTRE     = 0.900
+SINE_AMPLITUDE  = 0.2 * 10 ** (-0.5 / 20)
+
+# The model holds each input between updates, which delays a sine by half a step and shrinks it
+# by (w h)^2 / 24 for updates h apart. Twenty updates a clock period keep that to 0.2 mV at fs/2,
+# and the SNDR there within 0.03 dB of a run with a hundred.
+RECORD_STEPS = 20
+
+TESTBENCHES = Path(__file__).resolve().parent / "model"
+
+FRAME = re.compile(r"(?m)^sdo = (\S*)\s*$")
+CODES = re.compile(r"(?m)^codes = (\S*)\s*$")
+
+
+# ------------------------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------------------------
+
+def frame_from_output(text):
+    found = FRAME.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"expected one serial frame in the histogram run, found {len(found)}")
+    return found[0]
+
+
+def codes_from_output(text, samples):
+    found = CODES.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"expected one code record, found {len(found)}")
+    record = found[0]
+    if len(record) != samples or not re.fullmatch(r"[0-9a-f]*", record):
+        raise ModelError(f"code record holds {len(record)} codes or garbled ones, not {samples}")
+    return np.array([int(digit, 16) for digit in record])
+
+
+def histogram_figures(counts, thresholds):
+    """(dnl_max_lsb, its code, dnl_error_lsb, its code) from the histogram and the thresholds."""
+    if len(thresholds) != SLICES:
+        raise ModelError(f"expected {SLICES} thresholds, got {len(thresholds)}")
+    measured = sine_histogram(counts, bits=BITS, samples=HISTOGRAM).dnl
+    expected = threshold_linearity(thresholds, bits=BITS).dnl
+    dnl_code, dnl_max = worst(measured)
+    error_code, dnl_error = worst(measured - expected)
+    return dnl_max, dnl_code, dnl_error, error_code
+
+
+# ------------------------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------------------------
+
+def histogram_run(folder, params_path, seed):
+    cycles = coherent_cycles(HISTOGRAM, TEST_FREQUENCY, FS)
+    output = run_model(TESTBENCHES / "tb_model_histogram.sv", folder, params_path, seed, {
+        "samples": HISTOGRAM, "cycles": cycles, "centre": TEST_CENTRE,
+        "amplitude": TEST_AMPLITUDE, "steps": 1})
+    return decode_stream(frame_from_output(output))
+
+
+def record_run(folder, params_path, seed, frequency, name):
+    cycles = coherent_cycles(RECORD, frequency, FS)
+    output = run_model(TESTBENCHES / "tb_model_record.sv", folder, params_path, seed, {
+        "samples": RECORD, "cycles": cycles, "centre": SINE_CENTRE,
+        "amplitude": SINE_AMPLITUDE, "steps": RECORD_STEPS})
+    (folder / f"record_{name}.log").write_text(output)
+    return sndr(codes_from_output(output, RECORD), cycles)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"model_bench: {missing.args[0]} is not set")
+    # The nominal draw has no seed, so its noise takes seed 1.
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    times = {}
+    try:
+        params = measure(folder, header, netlist, times=times)
+        params_path = folder / "model.params"
+        write_parameters(params, params_path)
+        thresholds = [params[f"threshold_{k}"] for k in range(1, SLICES + 1)]
+
+        with timed(times, "histogram"):
+            counts = histogram_run(folder, params_path, seed)
+            dnl_max, dnl_code, dnl_error, error_code = histogram_figures(counts, thresholds)
+        with timed(times, "records"):
+            sndr_db = record_run(folder, params_path, seed, FS / 10, "fs10")
+            sndr_nyquist_db = record_run(folder, params_path, seed, FS / 2, "nyquist")
+    except (ModelError, MeasurementError, OSError) as error:
+        sys.exit(f"model_bench: {error}")
+
+    print(f"dnl_max_lsb = {dnl_max:.5f}")
+    print(f"dnl_max_code = {dnl_code}")
+    print(f"dnl_error_lsb = {dnl_error:.5f}")
+    print(f"dnl_error_code = {error_code}")
+    print(f"sndr_db = {sndr_db:.4f}")
+    print(f"sndr_nyquist_db = {sndr_nyquist_db:.4f}")
+    print(f"noise_mv = {params['noise_mv']:.5f}")
+    print(f"t0_ns = {params['t0_ns']:.5f}")
+    print(f"tau_ns = {params['tau_ns']:.5f}")
+    for step, seconds in times.items():
+        print(f"cpu_{step}_s = {seconds:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# model_parameters.py          block runs behind the model's parameters
+# ------------------------------------------------------------------------------------------------
+"""Parameters of the real-number model (model/unawin_adc_model.sv) from block simulations at one
+corner and mismatch draw, run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and its runner.
+
+    threshold_k    the array deck (benches/array.sp), bisected in fewer steps
+    t0, tau, V1    two more probes of the array deck, each slice at its own overdrive v beyond
+                   its trip point, give decision times td(v) of a rising Q. The odd slices
+                   decide at 2 and 6 mV, the even ones at 6 and 50 mV:
+                       tau = mean over odd slices of (td(2 mV) - td(6 mV)) / ln 3
+                       a   = mean over 2 and 6 mV of td(v) + tau ln(v / 1 mV)
+                       t0  = median td(50 mV)
+                       V1  = 1 mV exp((a - t0) / tau)
+    VX pole        on-resistance of the selected gate in each mode (the mux alone), and the
+                   whole VX load of unawin_adc (mux, fifteen slices, VX wire), both against VX
+    noise          preamplifier output noise referred to VX by its gain, and the latch pair's
+                   white noise S over an integration as short as tau, which bounds it from above:
+                       noise^2 = (onoise / gain)^2 + S / (tau gain^2)
+"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+# the bench scripts beside this one, and the project's package from its own tree
+for _folder in (Path(__file__).resolve().parent, Path(__file__).resolve().parent.parent):
+    if str(_folder) not in sys.path:
+        sys.path.insert(0, str(_folder))
+
+from array_linearity import ArrayError, read_log  # noqa: E402
+from on_schematic import BenchError, deck_text, figures_from_log  # noqa: E402
+
+ROOT   = Path(__file__).resolve().parent.parent
+DECKS  = ROOT / "benches" / "model"
+SLICES = 15
+
+# The array deck takes 70 to 100 s at ss_n40C_1v62 with 10 bisection steps, about 9 s a step.
+# Five leave each threshold within 0.63 mV (0.025 LSB) of its trip point.
+ARRAY_STEPS = 5
+
+# VX levels of benches/model/vx_load.sp
+POLE_POINTS = 13
+
+# Setup of sky130_fd_sc_hd__dfxtp_1 for a falling D with sharp edges, the larger of the two, in
+# the kit's ss_n40C_1v60 Liberty.
+SETUP_NS = 0.35
+
+RTL = [
+    ROOT / "model" / "unawin_adc_model.sv",
+    ROOT / "rtl" / "unawin_encoder.sv",
+    ROOT / "rtl" / "unawin_histogram.sv",
+    ROOT / "rtl" / "unawin_digital.sv",
+]
+
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+             f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+VVP_ERROR = re.compile(r"^(FATAL|ERROR|VVP ERROR)|\bsorry:", re.M)
+NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9, "t": 1e12}
+
+
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------------
+
+def spice_number(text):
+    """A SPICE value such as 100, 1k or 2.5meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ModelError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def source_resistances(harness=None):
+    """(VIN, VTEST) source resistances in Ohm, as the converter harness sets them."""
+    text = (harness or ROOT / "benches" / "adc_harness.inc").read_text()
+    values = []
+    for name in ("Rvin", "Rvtest"):
+        found = re.findall(rf"(?mi)^{name}\s+\S+\s+\S+\s+(\S+)", text)
+        if len(found) != 1:
+            raise ModelError(f"expected one {name} in the converter harness, found {len(found)}")
+        values.append(spice_number(found[0]))
+    return tuple(values)
+
+
+def with_vx_port(text):
+    """unawin_adc renamed unawin_adc_vx, with its internal VX net brought out as a last port."""
+    lines = text.split("\n")
+    heads = [i for i, line in enumerate(lines) if re.match(r"(?i)^\.subckt\s+unawin_adc\s", line)]
+    ends = [i for i, line in enumerate(lines) if re.match(r"(?i)^\.ends\s+unawin_adc\s*$", line)]
+    if len(heads) != 1 or len(ends) != 1:
+        raise ModelError("unawin_adc is not one .subckt ... .ends unawin_adc")
+    body = "\n".join(lines[heads[0]:ends[0]])
+    if not re.search(r"(?m)^X\S*mux\s+(\S+\s+){3}vx\s", body):
+        raise ModelError("the mux output of unawin_adc is not the net vx")
+    last = heads[0]
+    while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+        last += 1
+    lines[heads[0]] = re.sub(r"(?i)unawin_adc", "unawin_adc_vx", lines[heads[0]], count=1)
+    lines[last] += " vx"
+    lines[ends[0]] = ".ends unawin_adc_vx"
+    return "\n".join(lines)
+
+
+def latch_pair(latch=None):
+    """The latch's input device XMinp as a lone device between pair_d, pair_g and AVSS."""
+    text = (latch or ROOT / "analog" / "unawin_latch.spice").read_text()
+    found = [line.split() for line in text.split("\n") if re.match(r"(?i)^XMinp\s", line)]
+    if len(found) != 1 or len(found[0]) < 7:
+        raise ModelError("unawin_latch has no single XMinp device line")
+    return " ".join(["XMlatchpair", "pair_d", "pair_g", "0", "0", *found[0][5:]])
+
+
+def write_deck(folder, stem, text, header, netlist):
+    """Deck stem.sp in folder: the corner's header, the cells, then text (a runtime copy)."""
+    sources = folder / "decks"
+    sources.mkdir(exist_ok=True)
+    source = sources / f"{stem}.sp"
+    source.write_text(text)
+    deck = folder / f"{stem}.sp"
+    try:
+        deck.write_text(deck_text(source, header, netlist, schematics=()))
+    except BenchError as error:
+        raise ModelError(str(error)) from None
+    return deck
+
+
+def run_deck(deck):
+    """ngspice's log of the deck, or ModelError on a failed run or an error line."""
+    folder = deck.parent
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / f"{deck.stem}.log").write_text(text)
+    if result.returncode != 0:
+        raise ModelError(f"{deck.name}: ngspice exited with {result.returncode}")
+    check_log(deck.name, text)
+    return text
+
+
+def check_log(name, text):
+    try:
+        figures_from_log(text, [])
+    except BenchError as error:
+        raise ModelError(f"{name}: {error}") from None
+
+
+def figures(name, text, names):
+    try:
+        return figures_from_log(text, names)
+    except BenchError as error:
+        raise ModelError(f"{name}: {error}") from None
+
+
+# ------------------------------------------------------------------------------------------------
+# Thresholds
+# ------------------------------------------------------------------------------------------------
+
+def array_deck(steps=ARRAY_STEPS):
+    """benches/array.sp bisected in steps, with array_decision.inc run after its search."""
+    text = (ROOT / "benches" / "array.sp").read_text()
+    pattern = r"(?m)^set search_steps = \d+$"
+    if len(re.findall(pattern, text)) != 1 or len(re.findall(r"(?m)^\.endc\s*$", text)) != 1:
+        raise ModelError("benches/array.sp does not set search_steps once in one .control")
+    text = re.sub(pattern, f"set search_steps = {steps}", text)
+    return re.sub(r"(?m)^\.endc\s*$", ".include benches/model/array_decision.inc\n.endc", text)
+
+
+def thresholds_from_log(text):
+    try:
+        vrefb, thresholds, vreft = read_log(text)
+    except ArrayError as error:
+        raise ModelError(f"array: {error}") from None
+    params = {f"threshold_{k}": level for k, level in enumerate(thresholds, start=1)}
+    params["vrefb_pin"] = vrefb
+    params["vreft_pin"] = vreft
+    return params
+
+
+# ------------------------------------------------------------------------------------------------
+# Decision time
+# ------------------------------------------------------------------------------------------------
+
+def decision_from_log(text):
+    """t0_ns, tau_ns and v1_mv from the array deck's two decision probes."""
+    names = [f"decision_{unit}_{point}" for point in range(1, 2 * SLICES + 1)
+             for unit in ("mv", "ns")]
+    values = figures("array decision", text, names)
+    overdrive = np.array([values[f"decision_mv_{point}"] for point in range(1, 2 * SLICES + 1)])
+    delay = np.array([values[f"decision_ns_{point}"] for point in range(1, 2 * SLICES + 1)])
+    odd = np.arange(0, SLICES, 2)
+    even = np.arange(1, SLICES, 2)
+    expected = np.zeros(2 * SLICES)
+    expected[odd], expected[even] = 2, 6
+    expected[SLICES + odd], expected[SLICES + even] = 6, 50
+    if not np.array_equal(overdrive, expected):
+        raise ModelError("array decision: the probes' overdrives are not 2, 6 and 50 mV")
+    if not np.all(delay > 0):
+        raise ModelError("array decision: Q moved before the clock edge")
+
+    tau = float(np.mean(delay[odd] - delay[SLICES + odd]) / math.log(3))
+    if not tau > 0:
+        raise ModelError(f"array decision: no faster decision at 6 mV than at 2 mV ({delay})")
+    slope = overdrive < 10
+    intercept = float(np.mean(delay[slope] + tau * np.log(overdrive[slope])))
+    t0 = float(np.median(delay[overdrive == 50]))
+    return {"t0_ns": t0, "tau_ns": tau, "v1_mv": math.exp((intercept - t0) / tau)}
+
+
+# ------------------------------------------------------------------------------------------------
+# VX pole
+# ------------------------------------------------------------------------------------------------
+
+def read_sweep(path):
+    """(VX, Ron) columns that wrdata wrote, VX rising."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().split("\n")[1:] if line.strip()]
+        table = np.array(rows, dtype=float)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{Path(path).name}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 3 or len(table) < 2:
+        raise ModelError(f"{Path(path).name}: expected sweep, VX and Ron columns")
+    vx, ron = table[:, 1], table[:, 2]
+    if not (np.all(np.isfinite(table)) and np.all(np.diff(vx) > 0)):
+        raise ModelError(f"{Path(path).name}: VX does not rise along the sweep")
+    return vx, ron
+
+
+def pole_table(load_log, sweep_vin, sweep_vtest):
+    """The pole table on the load run's VX levels, with each gate's Ron interpolated there."""
+    names = [f"{kind}_{k}" for k in range(1, POLE_POINTS + 1) for kind in ("load_v", "load_ff")]
+    values = figures("vx_load", load_log, names)
+    levels = np.array([values[f"load_v_{k}"] for k in range(1, POLE_POINTS + 1)])
+    if not np.all(np.diff(levels) > 0):
+        raise ModelError("vx_load: the VX levels do not rise")
+    params = {}
+    for k, level in enumerate(levels, start=1):
+        params[f"pole_v_{k}"] = float(level)
+        params[f"cvx_ff_{k}"] = values[f"load_ff_{k}"]
+    for mode, (vx, ron) in (("vin", sweep_vin), ("vtest", sweep_vtest)):
+        if vx[0] > levels[0] or vx[-1] < levels[-1]:
+            raise ModelError(f"mux_ron: the {mode} sweep spans VX {vx[0]:.3f} to {vx[-1]:.3f} V, "
+                             f"short of {levels[0]:.2f} to {levels[-1]:.2f} V")
+        for k, value in enumerate(np.interp(levels, vx, ron), start=1):
+            params[f"ron_{mode}_ohm_{k}"] = float(value)
+    for name, value in params.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ModelError(f"VX pole: {name} = {value}")
+    return params
+
+
+# ------------------------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------------------------
+
+RESISTOR_NOISE = re.compile(r"(?m)^onoise_total_r\.(\S+?)\s*=\s*(\S+)\s*$")
+
+# The poly loads carry 7 to 9 % of the preamplifier's output noise power at the four corners. A
+# share under 2 % means the resistors went silent in .noise.
+MIN_RESISTOR_SHARE = 0.02
+
+
+def noise_from_log(text, tau_ns):
+    """Input-referred noise (mV rms) of one slice, its two parts, and the resistors' share."""
+    values = figures("noise", text, ["preamp_gain", "preamp_output_noise_v",
+                                     "pair_noise_density_v"])
+    gain = values["preamp_gain"]
+    if not gain > 1:
+        raise ModelError(f"noise: preamplifier gain {gain}")
+    if not tau_ns > 0:
+        raise ModelError(f"noise: regeneration time constant {tau_ns} ns")
+
+    resistors = [float(value) for name, value in RESISTOR_NOISE.findall(text)
+                 if not name.endswith(("_thermal", "_1overf"))]
+    share = sum(value ** 2 for value in resistors) / values["preamp_output_noise_v"] ** 2
+    if not share >= MIN_RESISTOR_SHARE:
+        raise ModelError(f"noise: resistors carry {share:.2%} of the output noise power, so the "
+                         "poly resistors made no noise")
+
+    preamp = values["preamp_output_noise_v"] / gain
+    latch = math.sqrt(values["pair_noise_density_v"] ** 2 / (tau_ns * 1e-9)) / gain
+    return {
+        "noise_mv": math.hypot(preamp, latch) * 1e3,
+        "noise_preamp_mv": preamp * 1e3,
+        "noise_latch_mv": latch * 1e3,
+        "noise_resistor_share": share,
+    }
+
+
+# ------------------------------------------------------------------------------------------------
+# All of it
+# ------------------------------------------------------------------------------------------------
+
+def cpu_seconds():
+    """CPU time of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@contextmanager
+def timed(times, step):
+    """Adds the step's CPU seconds to times (a dict, or None)."""
+    start = cpu_seconds()
+    try:
+        yield
+    finally:
+        if times is not None:
+            times[step] = times.get(step, 0.0) + cpu_seconds() - start
+
+
+def measure(folder, header, netlist, times=None, steps=ARRAY_STEPS):
+    """Every model parameter for this corner and draw. Raises ModelError on any failed run."""
+    folder = Path(folder)
+    header, netlist = str(header), str(netlist)
+    params = {}
+
+    with timed(times, "array"):
+        log = run_deck(write_deck(folder, "array", array_deck(steps), header, netlist))
+        params.update(thresholds_from_log(log))
+        params.update(decision_from_log(log))
+
+    with timed(times, "pole"):
+        sweeps = [folder / f"mux_ron_{mode}.txt" for mode in ("vin", "vtest")]
+        for sweep in sweeps:
+            sweep.unlink(missing_ok=True)
+        deck = write_deck(folder, "mux_ron", (DECKS / "mux_ron.sp").read_text(), header, netlist)
+        run_deck(deck)
+        sweeps = [read_sweep(sweep) for sweep in sweeps]
+
+        rsource_vin, rsource_vtest = source_resistances()
+        adc = folder / "decks" / "unawin_adc_vx.spice"
+        adc.parent.mkdir(exist_ok=True)
+        adc.write_text(with_vx_port((ROOT / "analog" / "unawin_adc.spice").read_text()))
+        title, body = (DECKS / "vx_load.sp").read_text().split("\n", 1)
+        text = "\n".join([title, f'.include "{adc}"',
+                          f".param rsource_vin = {rsource_vin} rsource_vtest = {rsource_vtest}",
+                          body])
+        deck = write_deck(folder, "vx_load", text, header, netlist)
+        params.update(pole_table(run_deck(deck), *sweeps))
+        params["rsource_vin_ohm"] = rsource_vin
+        params["rsource_vtest_ohm"] = rsource_vtest
+
+    with timed(times, "noise"):
+        text = (DECKS / "noise.sp").read_text()
+        if text.count("\n.control") != 1:
+            raise ModelError("benches/model/noise.sp has no single .control")
+        text = text.replace("\n.control", f"\n{latch_pair()}\n\n.control")
+        deck = write_deck(folder, "noise", text, header, netlist)
+        params.update(noise_from_log(run_deck(deck), params["tau_ns"]))
+
+    params["setup_ns"] = SETUP_NS
+    return params
+
+
+# ------------------------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------------------------
+
+FILE_HEADER = """\
+# unawin_adc_model parameters, one corner and mismatch draw
+# noise_mv is an estimate from .noise: ngspice has no periodic noise analysis and its devices
+# are silent in transient.
+"""
+
+
+def write_parameters(params, path):
+    lines = [FILE_HEADER.rstrip("\n")]
+    for name, value in params.items():
+        if not re.fullmatch(r"[A-Za-z_]\w*", name):
+            raise ModelError(f"parameter name {name!r}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise ModelError(f"parameter {name} = {value!r} is not a finite number")
+        lines.append(f"{name} = {value:.10g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    params = {}
+    for number, line in enumerate(Path(path).read_text().split("\n"), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = NAME_VALUE.match(line)
+        if not match:
+            raise ModelError(f"{path}:{number}: garbled line {line!r}")
+        name = match[1]
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {name} is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}:{number}: {name} is {value}")
+        if name in params:
+            raise ModelError(f"{path}:{number}: {name} given twice")
+        params[name] = value
+    return params
+
+
+# ------------------------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------------------------
+
+def run_model(testbench, folder, params_path, seed, plusargs=None):
+    """Output of the model with unawin_digital and the testbench in Icarus."""
+    testbench = Path(ROOT, testbench)
+    folder = Path(folder)
+    image = folder / f"{testbench.stem}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
+                            *map(str, RTL), str(testbench)], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ModelError(f"iverilog: {(build.stdout + build.stderr).strip()}")
+
+    if isinstance(plusargs, dict):
+        plusargs = [f"+{name}={value}" for name, value in plusargs.items()]
+    command = ["vvp", "-n", str(image), f"+params={Path(params_path).resolve()}",
+               f"+seed={int(seed)}", *(plusargs or [])]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / f"{testbench.stem}.log").write_text(text)
+    if result.returncode != 0 or VVP_ERROR.search(text):
+        problem = next((line for line in text.split("\n") if VVP_ERROR.search(line)), "")
+        raise ModelError(f"{testbench.stem}: vvp exited with {result.returncode} {problem}".strip())
+    return result.stdout

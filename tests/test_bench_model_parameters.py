@@ -1,0 +1,318 @@
+# ------------------------------------------------------------------------------------------------
+# test_bench_model_parameters.py  model parameters: decks, logs, file and model runs
+# ------------------------------------------------------------------------------------------------
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_parameters as mp
+from model_parameters import ModelError
+
+CASES = Path(__file__).resolve().parent / "cases"
+LEVELS_BENCH = CASES / "tb_model_levels.sv"
+IDEAL = [0.7 + (k - 0.5) * 0.025 for k in range(1, 16)]
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus not installed")
+
+
+# ------------------------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("100", 100.0), ("1k", 1e3), ("2.5meg", 2.5e6),
+                                         ("50ohm", 50.0), ("40f", 40e-15), ("1e3", 1e3)])
+def test_spice_number(text, value):
+    assert mp.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "k1", "1..2", "{rs}"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ModelError):
+        mp.spice_number(text)
+
+
+def test_source_resistances_of_the_harness():
+    assert mp.source_resistances() == (100.0, 50.0)
+
+
+def test_harness_without_vtest_resistor_fails(tmp_path):
+    harness = tmp_path / "harness.inc"
+    harness.write_text("Rvin vin_src vin 100\n")
+    with pytest.raises(ModelError, match="Rvtest"):
+        mp.source_resistances(harness)
+
+
+def test_converter_gets_its_vx_port():
+    text = mp.with_vx_port((mp.ROOT / "analog" / "unawin_adc.spice").read_text())
+    head = text[text.index(".subckt unawin_adc_vx"):text.index("\n\n", text.index(".subckt"))]
+    assert head.split()[-1] == "vx"
+    assert head.split()[-3:-1] == ["AVDD", "AVSS"]
+    assert ".ends unawin_adc_vx" in text
+    assert "unawin_adc " not in text.replace(".subckt unawin_adc_vx", "")
+
+
+def test_converter_without_vx_net_fails():
+    text = (mp.ROOT / "analog" / "unawin_adc.spice").read_text().replace(" vx ", " vmux ")
+    with pytest.raises(ModelError, match="not the net vx"):
+        mp.with_vx_port(text)
+
+
+def test_latch_pair_keeps_its_geometry():
+    line = mp.latch_pair()
+    assert line.startswith("XMlatchpair pair_d pair_g 0 0 sky130_fd_pr__nfet_01v8 ")
+    for key in ("w=", "l=", "ad=", "as=", "pd=", "ps="):
+        assert key in line
+
+
+def test_latch_without_input_device_fails(tmp_path):
+    latch = tmp_path / "latch.spice"
+    latch.write_text(".subckt unawin_latch INP INN CLK Q QB AVDD AVSS\n.ends\n")
+    with pytest.raises(ModelError, match="XMinp"):
+        mp.latch_pair(latch)
+
+
+def test_array_deck_has_fewer_steps_and_the_decision_probe():
+    text = mp.array_deck(5)
+    assert "set search_steps = 5\n" in text
+    assert "set search_steps = 10" not in text
+    assert text.index(".include benches/model/array_decision.inc") < text.index(".endc")
+
+
+# ------------------------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------------------------
+
+def array_log(thresholds=IDEAL, faults=0):
+    lines = [f"threshold_{k} = {level:.9f}" for k, level in enumerate(thresholds, start=1)]
+    lines += ["vrefb_pin = 0.7", "vreft_pin = 1.1", f"search_faults = {faults}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_thresholds_from_the_array_log():
+    params = mp.thresholds_from_log(array_log())
+    assert [params[f"threshold_{k}"] for k in range(1, 16)] == pytest.approx(IDEAL)
+    assert params["vrefb_pin"] == 0.7 and params["vreft_pin"] == 1.1
+
+
+def test_array_log_with_search_fault_fails():
+    with pytest.raises(ModelError, match="faults"):
+        mp.thresholds_from_log(array_log(faults=1))
+
+
+def decision_log(t0=1.0, tau=0.08, v1=10.0, drop=None, spread=0.0):
+    """The two decision probes under the law, each slice late by spread x (k - 8) ns."""
+    first = [2 if k % 2 else 6 for k in range(1, 16)]
+    second = [6 if k % 2 else 50 for k in range(1, 16)]
+    lines = []
+    for point, v in enumerate(first + second, start=1):
+        k = (point - 1) % 15 + 1
+        delay = (t0 + tau * math.log(v1 / v) if v < v1 else t0) + spread * (k - 8)
+        if point != drop:
+            lines += [f"decision_mv_{point} = {v}", f"decision_ns_{point} = {delay:.6f}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_decision_law_recovered():
+    params = mp.decision_from_log(decision_log(t0=1.1, tau=0.07, v1=12.0))
+    assert params["t0_ns"] == pytest.approx(1.1, abs=1e-5)
+    assert params["tau_ns"] == pytest.approx(0.07, rel=1e-3)
+    assert params["v1_mv"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_decision_slope_free_of_slice_delays():
+    params = mp.decision_from_log(decision_log(tau=0.07, spread=0.01))
+    assert params["tau_ns"] == pytest.approx(0.07, rel=1e-3)
+
+
+def test_decision_log_missing_a_point_fails():
+    with pytest.raises(ModelError, match="decision_mv_7"):
+        mp.decision_from_log(decision_log(drop=7))
+
+
+def test_decision_probe_with_other_overdrives_fails():
+    with pytest.raises(ModelError, match="overdrives"):
+        mp.decision_from_log(decision_log().replace("decision_mv_3 = 2", "decision_mv_3 = 3"))
+
+
+def test_decision_slower_at_larger_overdrive_fails():
+    with pytest.raises(ModelError, match="no faster decision"):
+        mp.decision_from_log(decision_log(tau=-0.05))
+
+
+def load_log(levels, loads):
+    lines = []
+    for k, (level, load) in enumerate(zip(levels, loads), start=1):
+        lines += [f"load_v_{k} = {level:.2f}", f"load_ff_{k} = {load}"]
+    return "\n".join(lines) + "\n"
+
+
+LEVELS = [0.66 + 0.04 * k for k in range(13)]
+
+
+def test_pole_table_interpolates_each_gate_onto_the_load_levels():
+    vx = np.linspace(0.6, 1.2, 61)
+    sweep_vin = (vx, 100 + 1000 * vx)
+    sweep_vtest = (vx, 2000 - 1000 * vx)
+    params = mp.pole_table(load_log(LEVELS, [1000 + k for k in range(13)]), sweep_vin, sweep_vtest)
+    assert params["pole_v_4"] == pytest.approx(0.78)
+    assert params["ron_vin_ohm_4"] == pytest.approx(880.0)
+    assert params["ron_vtest_ohm_4"] == pytest.approx(1220.0)
+    assert params["cvx_ff_13"] == 1012
+
+
+def test_pole_sweep_short_of_the_levels_fails():
+    vx = np.linspace(0.7, 1.2, 51)
+    with pytest.raises(ModelError, match="short of"):
+        mp.pole_table(load_log(LEVELS, [1000] * 13), (vx, vx * 0 + 500), (vx, vx * 0 + 500))
+
+
+def test_pole_with_negative_load_fails():
+    vx = np.linspace(0.6, 1.2, 61)
+    loads = [1000] * 12 + [-5]
+    with pytest.raises(ModelError, match="cvx_ff_13"):
+        mp.pole_table(load_log(LEVELS, loads), (vx, vx * 0 + 500), (vx, vx * 0 + 500))
+
+
+def test_sweep_file_read_and_garbled_one_fails(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" v-sweep v(vx) ron\n 0.6 0.599 100\n 0.7 0.699 200\n")
+    vx, ron = mp.read_sweep(good)
+    assert vx.tolist() == [0.599, 0.699] and ron.tolist() == [100, 200]
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" v-sweep v(vx) ron\n 0.6 0.599 100\n 0.7 abc 200\n")
+    with pytest.raises(ModelError):
+        mp.read_sweep(bad)
+
+
+def noise_log(gain=10.0, output=1e-3, density=10e-9, resistor=None):
+    # Two load resistors carry 10 % of the output noise power between them.
+    resistor = math.sqrt(0.05) * output if resistor is None else resistor
+    return (f"preamp_gain = {gain}\npreamp_output_noise_v = {output}\n"
+            f"pair_noise_density_v = {density}\n"
+            f"onoise_total_r.xslice.xpreamp.xrloadp.rbody = {resistor}\n"
+            f"onoise_total_r.xslice.xpreamp.xrloadp.rbody_thermal = {resistor}\n"
+            f"onoise_total_r.xslice.xpreamp.xrloadn.rbody = {resistor}\n")
+
+
+def test_noise_estimate_known_answer():
+    # preamp 1 mV / 10; latch sqrt((10 nV)^2 / 0.1 ns) / 10 = 0.1 mV; together 0.1414 mV
+    params = mp.noise_from_log(noise_log(), tau_ns=0.1)
+    assert params["noise_preamp_mv"] == pytest.approx(0.1)
+    assert params["noise_latch_mv"] == pytest.approx(0.1)
+    assert params["noise_mv"] == pytest.approx(math.sqrt(2) * 0.1)
+    assert params["noise_resistor_share"] == pytest.approx(0.1)
+
+
+def test_silent_poly_resistors_fail():
+    with pytest.raises(ModelError, match="poly resistors made no noise"):
+        mp.noise_from_log(noise_log(resistor=0.0), tau_ns=0.1)
+
+
+def test_noise_log_without_gain_fails():
+    with pytest.raises(ModelError, match="preamp_gain"):
+        mp.noise_from_log(noise_log().replace("preamp_gain = 10.0\n", ""), tau_ns=0.1)
+
+
+# ------------------------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------------------------
+
+def test_parameters_round_trip(tmp_path):
+    params = {"threshold_1": 0.7125, "t0_ns": 1.0739, "cvx_ff_3": 1559.87}
+    path = tmp_path / "model.params"
+    mp.write_parameters(params, path)
+    assert path.read_text().startswith("#")
+    assert mp.read_parameters(path) == params
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("t0_ns = 1.0\nt0_ns = 1.1\n", "twice"),
+    ("t0_ns 1.0\n", "garbled"),
+    ("t0_ns = abc\n", "not a number"),
+    ("t0_ns = nan\n", "nan"),
+    ("t0_ns = 1.0 2.0\n", "garbled"),
+])
+def test_garbled_parameter_file_fails(tmp_path, text, problem):
+    path = tmp_path / "model.params"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=problem):
+        mp.read_parameters(path)
+
+
+def test_writing_a_missing_figure_fails(tmp_path):
+    with pytest.raises(ModelError, match="finite"):
+        mp.write_parameters({"noise_mv": float("nan")}, tmp_path / "model.params")
+
+
+# ------------------------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------------------------
+
+def model_params(**changes):
+    """Ideal thresholds, no noise and a flat pole of (100 + 900) Ohm x 1 pF = 1 ns on VIN."""
+    params = {f"threshold_{k}": level for k, level in enumerate(IDEAL, start=1)}
+    params.update(t0_ns=1.0, tau_ns=0.08, v1_mv=8.0, setup_ns=0.35, noise_mv=0.0,
+                  rsource_vin_ohm=100.0, rsource_vtest_ohm=50.0)
+    for k, level in enumerate((0.6, 0.9, 1.2), start=1):
+        params.update({f"pole_v_{k}": level, f"ron_vin_ohm_{k}": 900.0,
+                       f"ron_vtest_ohm_{k}": 950.0, f"cvx_ff_{k}": 1000.0})
+    params.update(changes)
+    return params
+
+
+def run_levels(tmp_path, params, levels):
+    path = tmp_path / "model.params"
+    mp.write_parameters(params, path)
+    plusargs = {"levels": len(levels)}
+    plusargs.update({f"level_{k}": level for k, level in enumerate(levels, start=1)})
+    output = mp.run_model(LEVELS_BENCH, tmp_path, path, 1, plusargs)
+    found = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    codes = [int(found[f"code_{k}"]) for k in range(1, len(levels) + 1)]
+    return codes, float(found["vx_after_2ns"])
+
+
+@needs_icarus
+def test_model_codes_follow_its_thresholds(tmp_path):
+    # T5 moved up 10 mV to 0.8225 V, so 0.8185 V still reads code 4; the ends read 0 and 15.
+    params = model_params(threshold_5=IDEAL[4] + 0.010)
+    levels = [0.7105, 0.7145, 0.8065, 0.8185, 0.8265, 0.9005, 1.0645]
+    codes, vx = run_levels(tmp_path, params, levels)
+    assert codes == [0, 1, 4, 4, 5, 8, 15]
+    assert vx == pytest.approx(1.0 - 0.2 * math.exp(-2.0), abs=2e-5)
+
+
+@needs_icarus
+def test_model_pole_follows_its_table(tmp_path):
+    # Ron 400 Ohm: (100 + 400) Ohm x 1 pF = 0.5 ns, so 2 ns is four time constants.
+    params = model_params(**{f"ron_vin_ohm_{k}": 400.0 for k in (1, 2, 3)})
+    _, vx = run_levels(tmp_path, params, [])
+    assert vx == pytest.approx(1.0 - 0.2 * math.exp(-4.0), abs=2e-5)
+
+
+@needs_icarus
+@pytest.mark.parametrize("drop, extra", [("threshold_7", ""), ("cvx_ff_2", ""),
+                                         (None, "slope = 0.1 mV\n")])
+def test_model_with_missing_or_garbled_parameter_fails(tmp_path, drop, extra):
+    params = model_params()
+    params.pop(drop, None)
+    path = tmp_path / "model.params"
+    mp.write_parameters(params, path)
+    path.write_text(path.read_text() + extra)
+    with pytest.raises(ModelError, match="exited"):
+        mp.run_model(LEVELS_BENCH, tmp_path, path, 1, {"levels": 0})
+
+
+@needs_icarus
+def test_latch_slower_than_the_capture_edge_gives_seeded_random_bits(tmp_path):
+    levels = [0.7145, 0.8065, 0.9005, 0.9505, 1.0145]
+    decided, _ = run_levels(tmp_path, model_params(), levels)
+    late = model_params(t0_ns=6.0)
+    first, _ = run_levels(tmp_path, late, levels)
+    again, _ = run_levels(tmp_path, late, levels)
+    assert decided == [1, 4, 8, 10, 13]
+    assert first != decided
+    assert again == first
