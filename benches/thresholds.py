@@ -21,6 +21,7 @@ its whole error.
 import os
 import sys
 import warnings
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +43,10 @@ HALF_WINDOW = 2.5e-3
 LEAD        = 1
 START       = 3             # extra lead-in of the first window, over the reset
 FULL_RANGE  = (0.68, 1.12)
+
+# The converter's 183 cycles are the longest single run of CI, so they run as three parts of five
+# windows at once, each from its own reset and in its own folder.
+PARTS       = 3
 
 # the model's noise seed at the nominal draw, where signoff gives no seed
 NOMINAL_SEED = 1
@@ -85,6 +90,21 @@ def sweep(centres):
         windows.append((k, len(levels), counted))
         levels += counted
     return levels, windows
+
+
+def split(windows, parts=PARTS):
+    """The windows as parts of whole windows, each (levels, windows) from its own reset, with
+    the same lead-in ahead of its first window as the whole sweep has ahead of window 1."""
+    size = -(-len(windows) // parts)
+    result = []
+    for group in (windows[index:index + size] for index in range(0, len(windows), size)):
+        levels, placed = [], []
+        for number, (k, _, counted) in enumerate(group):
+            levels += [counted[0]] * (LEAD + (START if number == 0 else 0))
+            placed.append((k, len(levels), counted))
+            levels += counted
+        result.append((levels, placed))
+    return result
 
 
 def transition(codes, k, first):
@@ -209,6 +229,7 @@ def converter_run(levels, folder, header, netlist):
     """Codes of the whole transistor converter, one a level."""
     (folder / "sweep.inc").write_text(pwl_source(levels))
     text = (BENCH / "converter.sp").read_text().replace("$ROOT", str(ROOT))
+    text = text.replace("$SIGNOFF_DIR", str(folder))
     model_parameters.run_deck(model_parameters.write_deck(folder, "converter", text, header, netlist))
     return converter_codes(folder / "converter_codes.txt", len(levels))
 
@@ -244,7 +265,17 @@ def measure(folder, header, netlist, seed):
     codes = model_run(levels + [full[0]] * LEAD + full, folder, params_path, seed)
     model, beyond = model_transitions(codes, windows, (start, full))
 
-    converter = converter_transitions(converter_run(levels, folder, header, netlist), windows)
+    parts = split(windows)
+    folders = [folder / f"part{number}" for number in range(1, len(parts) + 1)]
+    for part_folder in folders:
+        part_folder.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        runs = [pool.submit(converter_run, part_levels, part_folder, header, netlist)
+                for (part_levels, _), part_folder in zip(parts, folders)]
+        codes = [run.result() for run in runs]
+    converter = []
+    for part_codes, (_, part_windows) in zip(codes, parts):
+        converter += converter_transitions(part_codes, part_windows)
     return model, converter, params["vrefb_pin"], params["vreft_pin"], beyond
 
 

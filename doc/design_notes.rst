@@ -307,3 +307,134 @@ item that signoff/pending held.
    the pair's overdrive. The tail current's effects are judged with the drawn bias, preamp and
    latch at every corner by decision_time, power_corners and the ramp. No row judges the
    placement itself, as the extraction carries no gradient.
+
+9. Logic and its flow
+---------------------
+
+9.1 A loop function beyond Yosys's Verilog reader
+   The stock flow's default front end, ``read_verilog -sv``, stops on the count-of-ones function of
+   unawin_encoder. The flow reads the logic with the slang front end (``SYNTH_HDL_FRONTEND =
+   slang``), which Icarus and Verilator agree with.
+
+9.2 Unknowns reported on a known concatenation
+   Icarus 13 reported ``$isunknown`` true on the concatenation of code, SDO, SDO_VALID and DONE
+   while each of them was known. The reset test checks each output on its own.
+
+9.3 Thermometer budget against the falling edge
+   The capture flops take the thermometer on the falling edge. An input delay given with
+   ``-clock_fall`` is launched by the falling edge and is then timed a whole cycle late. The SDC
+   gives the latches' 3.5 ns against the rising edge, which leaves the half-cycle path 1.5 ns.
+   OpenSTA counts input budgets from the clock pin, so the clock tree's latency inside the logic
+   (about 1 ns) adds to that path's setup slack; the analog clock buffers of the slices are not
+   in the flow.
+
+9.4 Defects planted once in scratch copies
+   Each defect was put in a scratch copy of the tree and the logic bench run there with
+   ``signoff sim signoff/unawin.toml logic``. The copies are not committed.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 40
+
+      * - Defect
+        - Failed checks
+      * - the planted bubble_neighbour patch
+        - 105 (encoder bench)
+      * - bins of 17 bits
+        - 8
+      * - the capture ends one sample early
+        - 381
+      * - each bin shifted out LSB first
+        - 455
+      * - DONE left out of reset
+        - 130 (reset test)
+
+10. Model and its benches
+-------------------------
+
+10.1 Inputs taken as linear between updates
+   The first model drew its inputs as straight lines between the testbench's updates. A DC step
+   then became a ramp over a whole clock period, which would have moved every transition of the
+   thresholds bench. The model holds each input between updates, as a real signal does, and the
+   sine testbenches update 20 times a clock period. At fs/2 the SNDR then moved by 0.03 dB
+   against a run with 100 updates a period.
+
+10.2 VX load from a ramp, not from operating points
+   The first pole deck took 192 s, because every DC or AC point of the whole converter fell back
+   to gmin stepping (about 1.5 s a point). The VX load is now read from one 10 mV/ns ramp of VIN
+   through the whole converter, as the current into VX over its slope. It reads up to 28 % above a
+   10 MHz AC point at the top of the window (1333 against 1044 fF at 1.14 V), and a ramp three
+   times slower gave up to 10 % less there. Ron comes from DC sweeps of the mux alone.
+
+10.3 Fewer bisection steps for the model's thresholds
+   The array deck takes 70 to 100 s at ss_n40C_1v62 with ten bisection steps. The model bench runs
+   five, which leave each threshold within 0.63 mV (0.025 LSB) of its trip point, so the model's
+   DNL can differ from that of a ten-step search by up to 0.05 LSB. The decision time is read
+   from two more probes at the end of the same deck (odd slices at 2 and 6 mV, even ones at 6 and
+   50 mV beyond their trip points), in place of separate slice runs that cost 15 to 19 s. Only
+   rising decisions are probed; at ss_n40C_1v62 the slice harness gave 1.22 ns rising against
+   0.99 ns falling at 2 mV, and the other corners were not compared.
+
+10.4 Noise estimate
+   ngspice has no periodic noise analysis and its devices are silent in transient. The model's
+   noise is the preamp's output noise from .noise referred to VX by its gain, plus the latch
+   pair's white noise integrated over a window as short as tau and referred through the gain,
+   which bounds the latch's share from above. The run fails if the poly resistors carry under 2 %
+   of the output noise power; they carry 7 to 9 % at the four corners. The estimate is 0.16 mV
+   rms at ss_n40C_1v62.
+
+10.5 Window length of the thresholds bench
+   A first thresholds run with windows of 3 mV on each side and two settling samples took 231
+   clock cycles at about 3.5 s of CPU each. The windows are now 2.5 mV on each side at 0.5 mV
+   steps with one settling sample, 183 cycles and about 10.5 CPU-minutes at tt_027C_1v80. The
+   figure is quantised to one step (0.02 LSB).
+
+10.6 Defects planted once in scratch copies
+   Each defect was put in a scratch copy of the tree and the bench run there with ``signoff sim``
+   at one corner. The copies are not committed.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 30 36
+
+      * - Defect
+        - Bench and corner
+        - Figure
+      * - the fault long_ladder_unit (XR7b four times long)
+        - model, ss_n40C_1v62, nominal draw
+        - dnl_max_lsb 0.912 at code 7 against 0.6; the SNDR rows fail too (22.94 and 20.56 dB)
+      * - the sign of the test-mode DNL flipped in the bench's comparison
+        - model, ss_n40C_1v62, samples 1 and 2
+        - dnl_error_lsb 0.397 and 0.409 against 0.1
+      * - the model's offsets flipped (threshold 2 x ideal tap - threshold)
+        - model, ss_n40C_1v62, samples 1 and 2
+        - dnl_error_lsb 0.395 and 0.405 against 0.1; the nominal draw reads 0.003
+      * - the same flip
+        - thresholds, tt_027C_1v80, nominal draw
+        - max_error_lsb 0.081 against 0.2, not caught
+      * - comparator k on threshold k + 1
+        - thresholds, tt_027C_1v80, nominal draw
+        - max_error_lsb 1.02 against 0.2
+
+   At the nominal draw the offsets are only the systematic ones (0.8 to 1.1 mV), so a flip of
+   their sign moves each threshold by under 0.1 LSB, which threshold_agreement cannot resolve.
+   The thirty mismatch samples of model_dnl_error catch it instead, because that row compares the
+   test-mode DNL with the DNL of the thresholds that the array deck gave the model.
+
+11. CI time
+-----------
+
+11.1 The longest single run and the fault stage
+   The first clean-clone CI run with the model (commit 8cd2959, 2026-12-25) passed on both
+   configurations but took 1941 s. Its spec stage took 1460 s: signoff starts the runs in the
+   order of the rows, so the thresholds bench, one run of 753 s, started at 702 s and ended last,
+   alone for its final three minutes. Its faults stage took 426 s, nearly all of it the ramp at
+   tt_027C_1v80 that swapped_preamp_inputs runs again.
+
+   Two changes followed. The thresholds bench runs the converter's fifteen windows as three parts
+   of five at once, each from its own reset in its own folder, and gave the same 0.0202 LSB at
+   tt_027C_1v80. The fault swapped_preamp_inputs now fails the row code_centres, whose bench
+   holds VIN at the centre of each code for one sample (22 clock cycles, about 90 s against 450 s
+   for the ramp). A scratch copy with the fault read 4 wrong codes at tt_027C_1v80 (codes 6 to 9
+   read 7, 8, 7 and 8), against 0 in the project. ramp_typical caught the same fault in every
+   CI run before this one, the last at commit 8cd2959.

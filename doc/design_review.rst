@@ -174,7 +174,8 @@ now, or the part that will cover it once built.
      - high
      - One preamp load 50 % long moves every threshold alike and cannot move the model's DNL.
      - One ladder unit four times long.
-     - Fault on model_dnl_nominal, with the model (signoff/pending).
+     - Fault long_ladder_unit on model_dnl_nominal: 0.912 LSB at code 7 against 0.6 in a
+       scratch run at ss_n40C_1v62 (design notes, 10.6), and caught by signoff's fault stage.
    * - FR8
      - high
      - A core schematic built from unawin_slice carries ideal wire capacitors, so its LVS always
@@ -185,7 +186,11 @@ now, or the part that will cover it once built.
      - high
      - CI could pass 30 minutes once the model and its fault run.
      - Short windows around each threshold, the circuit fault on a single-run row, stage times.
-     - CI wall time in the README. The model part comes with the model.
+     - CI wall time and stage times in the README. The thresholds bench runs 183 clock cycles
+       of the whole converter in fifteen windows of 5 mV, as three parts at once (design notes,
+       10.5 and 11.1), and the model bench about 1.5 CPU-minutes a draw (10.3). The ramp's
+       450 s rerun under swapped_preamp_inputs put CI at 1941 s, so that fault fails the
+       22-cycle row code_centres instead of ramp_typical (11.1).
    * - FR10
      - high
      - A core row on decision time passes an offset that the layout adds.
@@ -206,9 +211,14 @@ now, or the part that will cover it once built.
        error.
      - array and core_trip benches. With one ladder unit four times long in a scratch copy, the
        array search followed the moved tap and finished with no fault (design notes, 6.4). The
-       ladder-unit fault on model_dnl_nominal comes with the model.
+       model bench's array search follows it the same way, and the fault long_ladder_unit is
+       caught on model_dnl_nominal by its figure, not by a crash.
    * - FR13
      - high
      - Comparing the array thresholds with the transistor converter never runs the model.
      - The model with unawin_digital is swept and compared with the transistor converter.
-     - thresholds bench, row threshold_agreement, with the model (signoff/pending).
+     - thresholds bench, row threshold_agreement. Comparator k on threshold k + 1 reads 1.02
+       LSB against 0.2 in a scratch run. Offsets of flipped sign read only 0.081 LSB at the
+       nominal typical draw, where the offsets are systematic and under 0.05 LSB, and are caught
+       by model_dnl_error over its mismatch samples instead (0.395 and 0.405 LSB against 0.1,
+       design notes, 10.6).

@@ -34,6 +34,22 @@ def test_sweep_has_fifteen_windows_at_half_a_millivolt():
         assert levels[start - thresholds.LEAD:start] == [counted[0]] * thresholds.LEAD
 
 
+def test_parts_keep_every_window_with_its_own_lead_in():
+    levels, windows = thresholds.sweep(CENTRES)
+    parts = thresholds.split(windows, 3)
+    assert [[k for k, _, _ in part_windows] for _, part_windows in parts] == \
+        [list(range(1, 6)), list(range(6, 11)), list(range(11, 16))]
+    for part_levels, part_windows in parts:
+        first_k, first_start, first_counted = part_windows[0]
+        assert first_start == thresholds.LEAD + thresholds.START
+        assert part_levels[:first_start] == [first_counted[0]] * first_start
+        for k, start, counted in part_windows:
+            assert part_levels[start:start + len(counted)] == counted
+            assert counted == windows[k - 1][2]
+    assert sum(len(part_levels) for part_levels, _ in parts) == \
+        len(levels) + 2 * thresholds.START
+
+
 def test_sweep_needs_fifteen_thresholds():
     with pytest.raises(ThresholdError, match="expected 15"):
         thresholds.sweep(CENTRES[:14])

@@ -2,7 +2,7 @@ UNAWIN thresholds: whole converter stepped through the threshold windows
 * ------------------------------------------------------------------------------------------------
 * converter.sp                 whole converter through the threshold windows
 * ------------------------------------------------------------------------------------------------
-* The run folder's sweep.inc holds the VIN source and tstop. VIN takes one level a clock and
+* The sweep.inc of the run folder holds the VIN source and tstop. VIN takes one level a clock and
 * moves on the falling edge, so it has settled through the mux when the rising edge samples it.
 
 .include benches/adc_harness.inc
