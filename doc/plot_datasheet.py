@@ -84,7 +84,7 @@ def ramp_plot(run):
     axes.set_xlabel("selected input at the sampling edge (V)")
     axes.set_ylabel("code")
     axes.set_yticks(range(0, 16, 3))
-    axes.set_title(f"ramp bench, {TYPICAL}, transistors", fontsize=9)
+    axes.set_title(f"ramp bench, {TYPICAL}, extracted slices", fontsize=9)
     axes.legend(fontsize=8)
     save(figure, "ramp_codes.png")
 
@@ -99,8 +99,8 @@ def offset_plot(run):
     axes.hist(offsets, bins=np.arange(-7, 7.5, 1.0), color="#4070a0", edgecolor="white")
     axes.set_xlabel("slice input offset (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"offset bench, {TYPICAL}, {len(offsets)} samples, extracted slice, "
-                   f"sigma {sigma:.2f} mV", fontsize=9)
+    axes.set_title(f"offset bench, {TYPICAL}, {len(offsets)} samples, extracted, "
+                   f"sigma {sigma:.2f} mV", fontsize=8)
     save(figure, "offset_histogram.png")
 
 
@@ -116,7 +116,7 @@ def power_plot(run):
     axes.axhline(2.4, color="#c03030", linewidth=1, label="limit 2.4 mW")
     axes.set_xticks(range(len(CORNERS)), CORNERS, fontsize=7)
     axes.set_ylabel("AVDD power (mW)")
-    axes.set_title("power bench at 100 MS/s, transistors", fontsize=9)
+    axes.set_title("power bench at 100 MS/s, extracted slices", fontsize=9)
     axes.legend(fontsize=8, loc="lower right")
     save(figure, "power_corners.png")
 

@@ -1,0 +1,499 @@
+.. ------------------------------------------------------------------------------------------------
+.. datasheet.rst                UNAWIN 4-bit window flash ADC datasheet
+.. ------------------------------------------------------------------------------------------------
+
+UNAWIN 4-bit 100 MS/s window flash ADC
+======================================
+
+1. Description
+--------------
+
+UNAWIN is a 4-bit, 100 MS/s window flash ADC on SKY130 that digitizes the output-voltage error of
+a digitally controlled buck converter. Its 400 mV window is centred on 0.900 V, so 1 LSB is 25 mV,
+and its transfer function is mid-tread: code 8 is centred on 0.900 V and a zero voltage error
+lands inside one code. Fifteen comparator slices, each a resistively loaded preamplifier on an
+nfet_01v8_lvt pair followed by a StrongARM latch, compare one input node (VX) with the taps of a
+res_high_po ladder. There is no offset trim. The logic captures the thermometer, removes bubbles by
+a majority of three and counts the ones.
+
+A production test mode routes a tester's sine from VTEST through the same comparators. A
+histogram engine counts 2^17 codes into sixteen 18-bit bins and returns them on a serial port,
+and the product's Python package turns them into DNL and INL by the sine-histogram method of
+ADC Measurement (section "Histogram Testing with Sinusoidal Signal").
+
+The key figures are listed below at the corner that each names. Section 3 gives their spread
+over the corners and the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Source
+   * - Resolution, sample rate
+     - 4 bits, 100 MS/s
+     -
+   * - Input window, LSB
+     - 0.700 to 1.100 V, 25 mV
+     -
+   * - Latency
+     - 2 clock cycles
+     - RTL
+   * - AVDD power at 100 MS/s, tt_027C_1v80
+     - 1.93 mW
+     - extracted slices
+   * - Decision time at 1 mV overdrive, ss_125C_1v62
+     - 1.331 ns
+     - extracted slice
+   * - Slice offset sigma, untrimmed, tt_027C_1v80
+     - 2.04 mV
+     - extracted slice
+   * - Worst DNL through the test mode, thirty mismatch draws, ss_n40C_1v62
+     - 0.360 LSB
+     - model
+   * - SNDR near fs/10, -0.5 dBFS, ss_n40C_1v62
+     - 24.30 dB
+     - model
+
+2. Pins
+-------
+
+The converter's pins are listed below. The analog array runs from AVDD and the logic from DVDD,
+which follows it. VREFT, VREFB and IBIAS are references that the system provides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 22 50
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - AVDD, AVSS
+     - supply
+     - 1.62 to 1.98 V
+     - mux, bias and the fifteen comparator slices with their clock buffers; AVSS also ties the
+       ladder's body
+   * - DVDD, DVSS
+     - supply
+     - as AVDD
+     - capture flops, encoder and histogram engine
+   * - VIN
+     - analog in
+     - 0.7 to 1.1 V (0 to AVDD tolerated)
+     - sensed node, converted while TEST is low
+   * - VTEST
+     - analog in
+     - 0.68 to 1.12 V (0 to AVDD tolerated)
+     - tester sine, converted while TEST is high
+   * - VREFT, VREFB
+     - analog in
+     - 1.100 V, 0.700 V
+     - ladder ends; the 4 kOhm ladder draws 100 uA, which is not counted in the power
+   * - IBIAS
+     - current in
+     - 20 uA into the pin
+     - bias, sunk by the diode of unawin_bias
+   * - CLK
+     - in
+     - 100 MHz, 50 % duty
+     - sampling clock; the latches sample on the rising edge and evaluate while it is high
+   * - RST_N
+     - in
+     - DVDD logic
+     - asynchronous reset, active low
+   * - TEST
+     - in
+     - DVDD logic
+     - selects VTEST and enables the histogram engine
+   * - START
+     - in
+     - DVDD logic
+     - a rising START in test mode begins one capture
+   * - D[3:0]
+     - out
+     - DVDD logic
+     - code of the sample taken at rising edge n, registered at edge n + 2
+   * - SDO, SDO_VALID, DONE
+     - out
+     - DVDD logic
+     - serial histogram, its frame and the end of a capture (section 6)
+
+3. Electrical characteristics
+-----------------------------
+
+The figures below come from the ``signoff run signoff/unawin.toml`` and
+``signoff run signoff/unawin_core.toml`` that ``.ci/run`` made in a fresh clone on 2026-12-25 at
+commit 2e24c2c (README, section 4). The corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62
+and ff_n40C_1v98, with the kit's resistors and capacitors high at the slow corners and low at the
+fast one. The source column says what was simulated:
+
+- *extracted*: the preamp, latch and bias as Magic extracted them from the drawn cells
+  (capacitance only), with the ladder, the mux and the slice wires from the SPICE schematic,
+  because the ladder and the mux are not drawn;
+- *schematic*: the SPICE schematic alone;
+- *extracted core*: the whole drawn core of two slices;
+- *model*: the real-number model with the logic RTL, its parameters simulated on the extracted
+  slices at the same corner and draw.
+
+Min, typ and max are over the four corners unless the conditions name one. Typ is the
+tt_027C_1v80 figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 7 17
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run, source
+   * - AVDD power
+     - 100 MS/s, full-scale sine on VIN, references excluded
+     - 1.63
+     - 1.93
+     - 2.15
+     - mW
+     - power, extracted
+   * - Decision time
+     - 1 mV beyond the slice's trip point, slower of rising and falling
+     - 0.604
+     - 0.847
+     - 1.331
+     - ns
+     - decision, extracted
+   * - Slice offset sigma
+     - 40 mismatch samples
+     - 
+     - 2.04
+     - 
+     - mV
+     - offset, extracted
+   * - Slice offset sigma
+     - 40 mismatch samples, ss_n40C_1v62
+     - 
+     - 2.00
+     - 
+     - mV
+     - offset, extracted
+   * - Slice offset sigma
+     - 40 mismatch samples
+     - 
+     - 1.98
+     - 
+     - mV
+     - offset_schematic, schematic
+   * - Threshold error
+     - nominal draw, worst of fifteen against VREFB + (k - 0.5) LSB
+     - 0.009
+     - 0.024
+     - 0.053
+     - LSB
+     - array, extracted
+   * - DNL
+     - fifteen thresholds on the real ladder, 10 mismatch samples at ss_n40C_1v62, worst per sample
+     - 0.158
+     - 
+     - 0.383
+     - LSB
+     - array, extracted
+   * - Kickback residual
+     - VX and taps at the sampling edge against the stopped clock
+     - 0.009
+     - 0.017
+     - 0.044
+     - LSB
+     - kickback, extracted
+   * - Wrong codes at the code centres
+     - VIN at the centre of each of the 16 codes
+     - 0
+     - 0
+     - 0
+     - codes
+     - centres, extracted
+   * - Missing codes plus reversals
+     - ramps through VIN and VTEST, about three samples a code
+     - 0
+     - 0
+     - 0
+     - codes
+     - ramp, extracted
+   * - DNL through the test mode
+     - 2^17-sample sine histogram, 30 mismatch samples at ss_n40C_1v62, worst per sample
+     - 0.139
+     - 
+     - 0.360
+     - LSB
+     - model
+   * - Test-mode DNL against the thresholds' DNL
+     - as above
+     - 0.0013
+     - 
+     - 0.0037
+     - LSB
+     - model
+   * - SNDR
+     - -0.5 dBFS at 9.985 MHz (409 cycles in 4096), ss_n40C_1v62 nominal draw
+     - 
+     - 24.30
+     - 
+     - dB
+     - model
+   * - SNDR
+     - -0.5 dBFS at 49.78 MHz (2039 cycles in 4096), ss_n40C_1v62 nominal draw
+     - 
+     - 22.71
+     - 
+     - dB
+     - model
+   * - Model against transistor transitions
+     - worst of fifteen, nominal draw
+     - 
+     - 0.020
+     - 
+     - LSB
+     - thresholds, model and extracted
+   * - Mux on-resistance
+     - selected gate, worst over VX 0.68 to 1.12 V
+     - 0.077
+     - 0.196
+     - 0.629
+     - kOhm
+     - mux, schematic
+   * - Mux off isolation
+     - deselected input to VX at 10 MHz, no wire coupling
+     - 120.5
+     - 130.6
+     - 139.5
+     - dB
+     - mux, schematic
+   * - Preamp gain
+     - worst of T1, T8 and T15 common mode
+     - 7.32
+     - 7.57
+     - 8.95
+     - V/V
+     - preamp, schematic
+   * - Preamp bandwidth
+     - -3 dB with the latch load, worst of T1, T8 and T15
+     - 238
+     - 270
+     - 302
+     - MHz
+     - preamp, schematic
+   * - Ladder INL sigma
+     - tap T8, 20 mismatch samples
+     - 
+     - 0.0063
+     - 
+     - LSB
+     - ladder, schematic
+   * - Trip error of the drawn core
+     - both slices against their ideal taps
+     - 0.010
+     - 0.032
+     - 0.045
+     - LSB
+     - core_trip, extracted core
+
+The logic goes through the stock OpenROAD flow on sky130_fd_sc_hd with a 10 ns clock at its slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate. Its routed figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Clock period
+     - 10 ns
+     - 10 ns or less
+   * - Worst routed setup slack, slow and fast
+     - 0.620 ns
+     - 0 ns or more
+   * - Worst routed hold slack, slow and fast
+     - 0.133 ns
+     - 0 ns or more
+   * - Routing DRC, antenna, slew, capacitance and fanout violations
+     - 0
+     - 0
+   * - Standard cells after the flow
+     - 2836, 23241 um2 at 45 % utilisation
+     - 
+
+4. Transfer function
+--------------------
+
+The ladder is mid-tread. Threshold k (k = 1 to 15) lies at VREFB + (k - 0.5) LSB, from 0.7125 V to
+1.0625 V, and code k spans [T(k), T(k + 1)). Code 8 is centred on 0.900 V, so the zero error of a
+PWM loop sits inside one code (the zero-error bin) and the loop does not limit-cycle on a
+threshold. Codes 0 and 15 are open; code 0 is half an LSB wide inside the window.
+
+The ladder is 32 equal res_high_po units of half an LSB (11.46 um by 3.13 um, 123 Ohm at tt and
+27 C, 4 kOhm in all): one unit below T1, two between taps and three above T15. The head
+resistance is a fixed share of each unit, so the tap ratios hold over corners and temperature.
+VX reaches the comparators through the mux, whose selected gate has at most 0.63 kOhm over 0.68 to
+1.12 V (at ss_n40C_1v62). The fifteen preamp inputs, the mux and the VX wire load VX with 1.3 to
+1.7 pF, which changes with VX (model bench, ss_n40C_1v62, nominal draw).
+
+5. Typical performance curves
+-----------------------------
+
+Every curve below is drawn by doc/plot_datasheet.py (``make plots``) from the run folders of the
+run named in section 3. Each title names its bench, corner and source.
+
+.. image:: plots/ramp_codes.png
+
+Codes of the whole converter on the ramp bench at tt_027C_1v80, with the VIN ramp (TEST low) and
+the VTEST ramp (TEST high) against the selected input at each sampling edge. Grey lines are the
+ideal thresholds.
+
+.. image:: plots/model_linearity.png
+
+DNL and INL through the test mode for mismatch sample 1 of ss_n40C_1v62: the model's sine
+histogram read back over SDO and analysed by the package, beside the DNL of the thresholds that
+the model was given.
+
+.. image:: plots/model_spectrum.png
+
+Spectrum of the model's codes for a -0.5 dBFS coherent sine near fs/10 at the nominal draw of
+ss_n40C_1v62 (4096 samples, no window).
+
+.. image:: plots/decision_time.png
+
+Decision time against overdrive at ss_n40C_1v62: the model's ``t0 + tau ln(V1/|overdrive|)``, fitted
+on the slices of the array deck (dots). An output is undecided at the capture edge only below
+about 1e-20 V of overdrive, so metastable codes do not occur in practice.
+
+.. image:: plots/offset_histogram.png
+
+Input offset of the extracted slice over the 40 mismatch samples of the offset bench at
+tt_027C_1v80.
+
+.. image:: plots/power_corners.png
+
+AVDD power at 100 MS/s at each corner, ladder and bias reference currents excluded.
+
+6. Test mode and serial histogram
+---------------------------------
+
+With TEST high the mux selects VTEST and the histogram engine is enabled. The tester applies a
+sine centred on 0.8875 V (the middle of T1 and T15) with 0.2 V amplitude, which passes both end
+thresholds by 25 mV, at a frequency coherent with 2^17 samples and a prime number of cycles. The
+sequence is:
+
+1. TEST is raised. START must stay low for at least three clock cycles after TEST rises, so that
+   every counted code was sampled from VTEST.
+2. START is raised, and is sampled high at a rising edge after having been sampled low. That
+   edge counts the first code, the sample taken two edges earlier, and the engine counts the
+   codes of the next 2^17 - 1 edges.
+3. DONE and SDO_VALID rise at the edge that counts the last code. SDO_VALID stays high for
+   exactly 288 cycles. The tester samples SDO at each of the following 288 rising edges.
+4. DONE stays high until the next START, until TEST falls or until reset.
+
+A capture and its shift-out take 2^17 + 288 = 131360 cycles, 1.314 ms at 100 MHz. The frame is
+sixteen bins of 18 bits, so a bin can hold all 2^17 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Bits
+     - Contents
+   * - 1 to 18
+     - count of code 0, MSB first
+   * - 19 to 36
+     - count of code 1, MSB first
+   * - ...
+     - ...
+   * - 271 to 288
+     - count of code 15, MSB first
+
+SDO reads low outside the frame, and the bins read zero once they have shifted out. A START
+during a capture or a shift-out clears the bins and begins a new capture. TEST falling or RST_N
+asserted aborts a capture or a shift-out and clears DONE. In normal mode (TEST low) the engine is
+idle and D[3:0] carries the codes.
+
+7. Drawn core
+-------------
+
+.. image:: plots/unawin_core.png
+
+The drawn core (unawin_core) is two adjacent slices with the ladder segment between their taps:
+slice k and slice k + 1 mirrored about their shared edge, each a latch over its preamp, above one
+row of ladder units with a dummy unit at each end, inside one guard ring. It measures 49.2 um by
+70.2 um (3484 um2). The preamp pair is interdigitated common-centroid (ABBA) with a dummy
+finger at each end, the two load resistors lie side by side between dummy units, and the latch's
+input pair and cross-coupled pairs are symmetric about the slice's axis. The extracted core's two
+trip points lie within 0.045 LSB of their ideal taps at every corner (row core_trip_error),
+DRC is clean and LVS matches.
+
+8. Model
+--------
+
+The real-number SystemVerilog model (model/unawin_adc_model.sv) stands in for the analog array
+where a transistor run would be too long: the 2^17-sample histograms and the SNDR records. It
+drives the real logic RTL, and every parameter comes from transistor runs at the same corner and
+mismatch draw (benches/model_parameters.py):
+
+- each slice's threshold, the ladder tap plus the slice's offset, from the array deck of fifteen
+  slices on the real ladder;
+- the VX pole, whose time constant is the source resistance plus the selected gate's Ron against
+  VX, times the whole VX load against VX;
+- the decision time ``t0 + tau ln(V1/|overdrive|)``, fitted on rising decisions of the array's slices
+  at 2, 6 and 50 mV beyond their trip points; an output still undecided at the capture edge is
+  captured as a random bit;
+- a Gaussian noise at each decision, whose sigma is an estimate from .noise of the preamp and of
+  the latch's input pair (about 0.16 mV at ss_n40C_1v62), because ngspice has no periodic noise
+  analysis and its devices are silent in transient.
+
+The model leaves out the kickback of the latches onto VX and the taps (judged on transistors by
+kick_residual), the latch's hysteresis from the previous decision, the falling decision time
+(shorter at ss_n40C_1v62), the supply and reference noise, and the clock jitter. Its thresholds
+come from a five-step bisection, each within 0.63 mV of the slice's trip point. The model and the
+whole transistor converter agree on the fifteen code transitions within 0.020 LSB at
+tt_027C_1v80 (row threshold_agreement).
+
+9. Turning a captured stream into DNL and INL
+---------------------------------------------
+
+The package installs the command ``unawin``. A file of the 288 SDO bits (0 and 1, white space
+ignored), or of sixteen counts, gives the DNL and INL per code, the sine's offset and amplitude,
+and the worst codes:
+
+.. code-block:: text
+
+   $ unawin dnl frame.txt
+   code       dnl       inl
+      0    0.0000    0.0000
+      1    0.1051    0.1051
+      2    0.0035    0.1086
+      3   -0.2041   -0.0955
+      4    0.0975    0.0020
+      5    0.0508    0.0528
+      6    0.0018    0.0547
+      7   -0.1000   -0.0453
+      8    0.1510    0.1057
+      9   -0.0016    0.1041
+     10   -0.0014    0.1028
+     11   -0.0503    0.0525
+     12   -0.0021    0.0504
+     13    0.0426    0.0930
+     14   -0.0930    0.0000
+     15    0.0000    0.0000
+   offset_lsb = 0.1169
+   amplitude_lsb = 8.0735
+   dnl_max_lsb = 0.2041
+   dnl_max_code = 3
+   inl_max_lsb = 0.1086
+   inl_max_code = 2
+
+The method rescales the transitions between the first and last inner codes, so the sine's
+amplitude need not be known. A histogram is refused when its counts do not add up to 2^17, when
+it is truncated or garbled, or when either end code holds fewer than 100 samples. ``unawin sndr
+FILE`` gives the SNDR and ENOB of a coherent record of codes, one a line.

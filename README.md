@@ -4,23 +4,32 @@ UNAWIN is a 4-bit, 100 MS/s window flash ADC on SKY130. It digitizes the output-
 digitally controlled buck converter: the sensed node is centred on 0.900 V with a 400 mV window,
 so 1 LSB is 25 mV. The ladder is mid-tread, so code 8 is centred on 0.900 V and a zero voltage
 error lands inside one code. A production test mode routes a tester's sine from VTEST through the
-same comparators, and the product's own Python package turns the code histogram into DNL and INL
-by the sine-histogram method.
+same comparators, a histogram engine counts 2^17 codes and returns sixteen bins on a serial port,
+and the product's own Python package turns them into DNL and INL by the sine-histogram method.
+The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
 The converter is fifteen comparator slices on one input node, a resistor ladder, a bias mirror and
 a test-input mux, followed by the logic. Two adjacent slices with the ladder segment between their
-taps are drawn as the core (`unawin_core`), the pair that the array repeats.
+taps are drawn as the core (`unawin_core`), the pair that the array repeats. A real-number model
+of the analog array stands in for it where a transistor run would be too long, and drives the
+same logic RTL.
 
 ```
-VIN ──┐                                                     ┌──────────── logic ────────────┐
-      ├─ unawin_mux ── VX ──┬─ slice 1 ── Q1 ──┐             │ negedge capture, majority-of- │
-VTEST ┘   (TEST)            ├─ slice 2 ── Q2 ──┼────────────▶│ three bubble correction,      │
-                            ⋮                  ⋮             │ count of ones → code (n + 2)  │
-                            └─ slice 15 ─ Q15 ─┘             └───────────────────────────────┘
-VREFT ─ unawin_ladder (T1..T15) ─ VREFB     slice k = unawin_preamp (VX against Tk) + unawin_latch
-IBIAS ─ unawin_bias ─ NBIAS → 15 preamp tails
+VIN ──┐                                                      ┌──────────── unawin_digital ─────────────┐
+      ├─ unawin_mux ── VX ──┬─ slice 1 ── Q1 ──┐             │ unawin_encoder: negedge capture,        │
+VTEST ┘   (TEST)            ├─ slice 2 ── Q2 ──┼────────────▶│ majority-of-three bubble correction,    │──▶ D[3:0]
+                            ⋮                  ⋮             │ count of ones → code (n + 2)            │
+                            └─ slice 15 ─ Q15 ─┘             │ unawin_histogram: 2^17 codes into 16    │──▶ SDO, SDO_VALID,
+VREFT ─ unawin_ladder (T1..T15) ─ VREFB                      │ bins of 18 bits, 288-bit shift-out      │    DONE
+IBIAS ─ unawin_bias ─ NBIAS → 15 preamp tails                └──────▲──────────────────────────────────┘
+slice k = unawin_preamp (VX against Tk) + unawin_latch              │ CLK, RST_N, TEST, START
+
+model bench:  array deck, mux, VX load, .noise ──▶ model.params ──▶ unawin_adc_model ──▶ unawin_digital
+              (transistors, same corner and draw)                   (Icarus, real ports)   (test mode: SDO →
+                                                                                            unawin dnl; normal
+                                                                                            mode: codes → SNDR)
 
 drawn core, unawin_core (two slices mirrored about their shared edge):
    ┌──────────────────────── guard ring ────────────────────────┐
@@ -31,8 +40,8 @@ drawn core, unawin_core (two slices mirrored about their shared edge):
    └────────────────────────────────────────────────────────────┘
 ```
 
-The blocks are hand-written SPICE subcircuits on the kit's devices, one a file in `analog/`, and
-the drawn cells are gdstk scripts in `layout/`.
+The blocks are hand-written SPICE subcircuits on the kit's devices, one a file in `analog/`, the
+drawn cells are gdstk scripts in `layout/`, and the logic is synthesisable SystemVerilog in `rtl/`.
 
 | Block | File | Contents |
 |---|---|---|
@@ -45,22 +54,27 @@ the drawn cells are gdstk scripts in `layout/`.
 | unawin_adc | analog/unawin_adc.spice | the analog array |
 | unawin_core | analog/unawin_core.spice, layout/unawin_core.py | two slices and their ladder segment with dummies, the drawn core |
 | unawin_encoder | rtl/unawin_encoder.sv | capture, bubble correction and count of ones |
+| unawin_histogram | rtl/unawin_histogram.sv | 17-bit sample counter, 16 bins of 18 bits, shift-out as one 288-bit chain |
+| unawin_digital | rtl/unawin_digital.sv, flow/ | encoder and histogram engine; the stock OpenROAD flow on sky130_fd_sc_hd at 10 ns |
+| unawin_adc_model | model/unawin_adc_model.sv | real-number model of the analog array: thresholds, VX pole, decision time, noise estimate |
+| unawin | unawin/ | sine-histogram DNL and INL, coherent SNDR and ENOB, the serial stream's decoding, the `unawin` command |
 
 ## 2. Results
 
 The tables below are taken from spec/table.md and spec/values.csv of the `signoff run` of each
-configuration that `.ci/run` made in a fresh clone with an empty HOME on 2026-12-25 (the run of
-section 4). The column "From" says which netlist each figure comes from:
+configuration that `.ci/run` made in a fresh clone with an empty HOME on 2026-12-25 at commit
+2e24c2c (section 4). Both configurations ended `SIGNOFF PASS`. The column "From" says which
+netlist each figure comes from:
 
 - *extracted*: the preamp, latch and bias are the netlists that Magic extracted from the drawn
   cells (capacitance only), and the bench holds nothing else of the converter;
 - *extracted slices*: the same extracted preamps, latches and bias, with the ladder, the mux and
-  the slice wires from the SPICE schematic, as the ladder and the mux are not drawn yet (signoff
+  the slice wires from the SPICE schematic, as the ladder and the mux are not drawn (signoff
   lists these as "met on the schematic" for that reason);
 - *schematic*: the SPICE schematic alone;
-- *extracted core*: the whole of unawin_core as drawn.
-
-The model rows wait for the real-number model, and the flow rows for the logic's flow.
+- *extracted core*: the whole of unawin_core as drawn;
+- *model*: the real-number model with the logic RTL, its parameters simulated on the extracted
+  slices at the same corner and mismatch draw.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -70,20 +84,28 @@ The model rows wait for the real-number model, and the flow rows for the logic's
 | decision_time_stretch | 2 ns | 1.331 ns | ss_125C_1v62 | extracted |
 | offset_sigma | 4 mV | 2.04 mV | tt_027C_1v80, 40 samples | extracted |
 | offset_sigma_schematic | 4 mV | 1.98 mV | tt_027C_1v80, 40 samples | schematic |
+| model_dnl, test mode and the sine-histogram method | 0.6 LSB | 0.360 LSB | ss_n40C_1v62, sample 3 of 30 | model |
+| model_dnl_error, against the DNL of the model's thresholds | 0.1 LSB | 0.0037 LSB | ss_n40C_1v62, 30 samples | model |
+| model_sndr, -0.5 dBFS at 9.985 MHz | 23.5 dB | 24.30 dB | ss_n40C_1v62 | model |
+| model_sndr_nyquist (stretch), -0.5 dBFS at 49.78 MHz | 22 dB | 22.71 dB | ss_n40C_1v62 | model |
 | power, AVDD at 100 MS/s | 2.4 mW | 1.93 mW | tt_027C_1v80 | extracted slices |
-| logic_failures (encoder only) | 0 checks | 0 | RTL | Icarus |
-| model_dnl, model_dnl_error, model_sndr, model_sndr_nyquist | 0.6 LSB, 0.1 LSB, 23.5 dB, 22 dB | not measured | ss_n40C_1v62 | model, not built |
-| threshold_agreement | 0.2 LSB | not measured | tt_027C_1v80 | model, not built |
-| flow_period, flow_setup_slack, flow_hold_slack, flow_violations | 10 ns, 0 ns, 0 ns, 0 | not measured | slow and fast Liberty | flow, not built |
+| threshold_agreement, model against the whole converter | 0.2 LSB | 0.020 LSB | tt_027C_1v80 | model and extracted slices |
+| logic_failures | 0 checks | 0 | RTL | Icarus and Verilator |
+| flow_period | 10 ns | 10 ns | slow and fast Liberty | flow |
+| flow_setup_slack, routed, 5 % derate | 0 ns | 0.620 ns | slow (ss_100C_1v60) | flow |
+| flow_hold_slack, routed, 5 % derate | 0 ns | 0.133 ns | fast (ff_n40C_1v95) | flow |
+| flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | both | flow |
 
 The decision time is 0.847, 1.273, 1.331 and 0.604 ns at tt_027C_1v80, ss_n40C_1v62,
-ss_125C_1v62 and ff_n40C_1v98; on the schematic it was 0.925 ns at ss_125C_1v62, so the drawn
-wiring adds about 0.4 ns there.
+ss_125C_1v62 and ff_n40C_1v98. The thirty samples of model_dnl give 0.139 to 0.360 LSB, and the
+nominal draw 0.002 LSB. The logic is 2836 cells (23241 um2 at 45 % utilisation) after the flow.
 
 The project's own rows hold the review's budgets of the blocks and the whole array.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
+| code_centres, VIN at the centre of each code | 0 codes | 0 | all four corners | extracted slices |
+| model_dnl_nominal | 0.6 LSB | 0.002 LSB | ss_n40C_1v62, nominal draw | model |
 | offset_sigma_cold | 4 mV | 2.00 mV | ss_n40C_1v62, 40 samples | extracted |
 | power_corners, AVDD at 100 MS/s, the datasheet's maximum | 2.4 mW | 2.15 mW | ff_n40C_1v98 | extracted slices |
 | threshold_error, fifteen thresholds on the real ladder | 0.1 LSB | 0.053 LSB | ff_n40C_1v98 | extracted slices |
@@ -110,6 +132,10 @@ The preamp bench runs on the schematics (benches/on_schematic.py), because it re
 operating points by name. The mux isolation is that of the schematic, whose gates sit on
 AC-grounded rails and which has no coupling between the input and VX wires, so it will fall once
 the mux is drawn.
+
+The four planted faults are caught: one slice's preamp inputs swapped in unawin_adc fails
+code_centres, one ladder unit drawn four times long fails model_dnl_nominal, the bubble majority
+taking the wrong neighbour fails logic_failures, and a via dropped from the core fails its LVS.
 
 ## 3. Drawn core
 
@@ -144,9 +170,10 @@ wire loads between preamp and latch in unawin_slice are the values read from the
 ## 4. Getting started
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off, installed with the
-machine image), ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Python 3 with NumPy
-and gdstk, and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+machine image), ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog 13, Verilator, Yosys
+and OpenROAD with the stock OpenROAD flow in `$FLOW_HOME`, Python 3 with NumPy and gdstk, and the
+SKY130 kit under `$PDK_ROOT`. `signoff run` ends in one verdict line, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Two commands do the whole set-up on a fresh machine. The first simulates the converter on a ramp
 at the typical corner and prints its codes (about 7 minutes). The second runs the tests: the Python
@@ -159,34 +186,37 @@ make ramp
 make test
 ```
 
-`.ci/run` installs what CI uses and calls `make test` in a clean build. It ran twice in a fresh
-clone with an empty HOME on 2026-12-25, on this machine's 8 cores: at commit 8d57fe7 (the run
-whose figures section 2 gives) and again at a30a394, after the Makefile drew the GDS once instead
-of twice. Every row's worst figure in spec/table.md was the same in both, with
-signoff/unawin.toml ending `SIGNOFF OPEN` on the pending rows alone and signoff/unawin_core.toml
-ending `SIGNOFF PASS`. Their stages took:
+While designing, `make model` runs the model bench at the nominal draw of ss_n40C_1v62 (about
+1.5 minutes), `make thresholds` the thresholds bench at typical (about 5 minutes, with three
+cores for the converter's parts), `make logic` the logic bench, `make flow` the stock flow
+(about 8 minutes), and `make plots` draws the datasheet's curves from the last `signoff run`.
 
-| Stage | 8d57fe7 | a30a394 |
+`.ci/run` installs what CI uses and calls `make test` in a clean build. It ran in a fresh clone
+with an empty HOME on 2026-12-25, on this machine's 8 cores, at commit 8cd2959 (the model, its
+benches and the logic in) and at 2e24c2c (the run whose figures section 2 gives). Both runs ended
+`SIGNOFF PASS` on both configurations. Their stages took:
+
+| Stage | 8cd2959 | 2e24c2c |
 |---|---|---|
-| whole of `.ci/run` (wall time) | 1167 s | 1284 s |
-| CPU time | 106 min | 107 min |
-| signoff/unawin.toml, spec (31 rows, the array and kickback decks among them) | 781 s | 787 s |
-| signoff/unawin.toml, faults (bubble_neighbour, swapped_preamp_inputs) | 346 s | 450 s |
-| signoff/unawin_core.toml, pex, lvs, drc, spec and faults | 27 s | 33 s |
-| Python tests | 5 s | 6 s |
-| packages, `make layout`, the encoder build and the rest | 8 s | 8 s |
+| whole of `.ci/run` (wall time) | 1941 s | 1465 s |
+| CPU time | 185 min | 172 min |
+| signoff/unawin.toml, spec | 1460 s (32 rows) | 1259 s (33 rows) |
+| signoff/unawin.toml, faults | 426 s | 167 s |
+| signoff/unawin_core.toml, pex, lvs, drc, spec and faults | 31 s | 27 s |
+| Python tests | 10 s (278 tests) | 6 s (286 tests) |
 
-The faults stage is almost all the one ramp at tt_027C_1v80 that swapped_preamp_inputs runs again
-on a single core, and its time moved by 104 s between the two runs on the same decks and cells. CI thus
-stands at 19.5 to 21.4 minutes, at or just over the 20 minutes left for it before the model.
+The first run was over the 30 minutes that CI aims at. The thresholds bench's single run of
+753 s started late and ended last, and the fault swapped_preamp_inputs reran the 450 s ramp. The
+second run has the thresholds converter in three parts at once and that fault on the 22-cycle
+row code_centres (design notes, section 11).
 
 ## 5. Open items
 
-The file `signoff/pending` lists every row of the specification that is not met yet, with its
-figure and reason, and every part that is not built yet (the real-number model, the histogram
-engine, the logic top, the logic flow and the fault that comes with the model). CI prints it.
-The ladder and the mux are not drawn, so the whole-array rows run on extracted slices with the
-schematic ladder and mux.
+The file `signoff/pending` lists every row of the specification that is not met yet and every part
+that is not built yet; CI prints it. Every row and part is built and met in the run of section 2,
+so it holds none. The stretch rows decision_time_stretch (1.331 ns against 2 ns) and
+model_sndr_nyquist (22.71 dB against 22 dB) are met as well. The ladder and the mux are not
+drawn, so the whole-array rows run on extracted slices with the schematic ladder and mux.
 
 The crossings that the four corners do not hold (ff with low resistance at 125 C and 1.62 V, tt at
 125 C and 1.62 V, ss with high resistance at -40 C and 1.98 V) were run once outside CI; the
@@ -194,6 +224,10 @@ preamp gain falls to 5.90 at the first, where the offset sigma stays 2.32 mV ove
 the decision time 0.648 ns. The runs and their commands are in doc/design_notes.rst, section 7.
 The latch energy budget of 0.25 pJ a cycle is no longer claimed, as the extracted latch takes
 0.320 pJ at ff_n40C_1v98; power is judged at every corner instead (design notes, section 6.3).
+
+The threshold_agreement row runs at the nominal typical draw, where the slices' offsets are only
+systematic (under 0.05 LSB). A model whose offsets had the wrong sign passes it (0.081 LSB in a
+scratch run) and fails model_dnl_error over its mismatch samples instead (design notes, 10.6).
 
 One test case of the measurement package is a listed miss, marked `xfail` in
 `tests/test_spectrum.py`: the ideal 4-bit quantizer does not come within 0.2 dB of
@@ -206,8 +240,9 @@ phase within 0.05 dB in the test beside it.
 
 | File | Contents |
 |---|---|
+| doc/datasheet.rst | the converter's datasheet: pins, electrical characteristics over the corners, transfer function, curves, test mode and its serial format, the drawn core, the model |
 | doc/design_review.rst | failing cases found in the reviews, with their fixes and the rows or runs that cover them (section 3: the corners-and-mismatch review, FR1 to FR13) |
-| doc/design_notes.rst | design failures met while building, with cause and fix; the whole array (section 6), the crossings (section 7) and the drawn core (section 8) |
-| doc/plots/ | gm/ID tables and the StrongARM decision time (`make tables`), the drawn core (`make layout-plot`) |
+| doc/design_notes.rst | design failures met while building, with cause and fix; the whole array (section 6), the crossings (section 7), the drawn core (section 8), the logic (section 9), the model (section 10) and CI time (section 11) |
+| doc/plots/ | the datasheet's curves (`make plots`, doc/plot_datasheet.py), gm/ID tables and the StrongARM decision time (`make tables`), the drawn core (`make layout-plot`) |
 | tables/ | the swept tables that the device comments cite, with their generators |
 | layout/ | gdstk scripts of the drawn cells: device shapes, preamp, latch, bias and the core |
