@@ -338,8 +338,9 @@ The ladder is 32 equal res_high_po units of half an LSB (11.46 um by 3.13 um, 12
 27 C, 4 kOhm in all): one unit below T1, two between taps and three above T15. The head
 resistance is a fixed share of each unit, so the tap ratios hold over corners and temperature.
 VX reaches the comparators through the mux, whose selected gate has at most 0.63 kOhm over 0.68 to
-1.12 V (at ss_n40C_1v62). The fifteen preamp inputs, the mux and the VX wire load VX with 1.3 to
-1.7 pF, which changes with VX (model bench, ss_n40C_1v62, nominal draw).
+1.12 V (mux bench at ss_n40C_1v62, schematic). The fifteen preamp inputs, the mux and the VX wire
+load VX with 1.3 to 1.7 pF, which changes with VX (model bench at the nominal draw of
+ss_n40C_1v62, extracted slices). Both figures are from the run of section 3.
 
 5. Typical performance curves
 -----------------------------
@@ -367,8 +368,9 @@ ss_n40C_1v62 (4096 samples, no window).
 .. image:: plots/decision_time.png
 
 Decision time against overdrive at ss_n40C_1v62: the model's ``t0 + tau ln(V1/|overdrive|)``, fitted
-on the slices of the array deck (dots). An output is undecided at the capture edge only below
-about 1e-20 V of overdrive, so metastable codes do not occur in practice.
+on the slices of the array deck (dots). In the model an output stays undecided at the capture
+edge (the falling edge less 0.35 ns of setup) only below about 1e-21 V of overdrive, so with
+0.16 mV rms of noise no metastable capture occurs in its runs.
 
 .. image:: plots/offset_histogram.png
 
@@ -445,12 +447,12 @@ mismatch draw (benches/model_parameters.py):
   slices on the real ladder;
 - the VX pole, whose time constant is the source resistance plus the selected gate's Ron against
   VX, times the whole VX load against VX;
-- the decision time ``t0 + tau ln(V1/|overdrive|)``, fitted on rising decisions of the array's slices
-  at 2, 6 and 50 mV beyond their trip points; an output still undecided at the capture edge is
+- the decision time ``t0 + tau ln(V1/|overdrive|)``, fitted on rising decisions of the array's
+  slices at 2, 6 and 50 mV beyond their trip points; an output still undecided at the capture edge is
   captured as a random bit;
 - a Gaussian noise at each decision, whose sigma is an estimate from .noise of the preamp and of
-  the latch's input pair (about 0.16 mV at ss_n40C_1v62), because ngspice has no periodic noise
-  analysis and its devices are silent in transient.
+  the latch's input pair (0.157 mV at the nominal draw of ss_n40C_1v62 in the run of section 3),
+  because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The model leaves out the kickback of the latches onto VX and the taps (judged on transistors by
 kick_residual), the latch's hysteresis from the previous decision, the falling decision time
@@ -493,7 +495,9 @@ and the worst codes:
    inl_max_lsb = 0.1086
    inl_max_code = 2
 
-The method rescales the transitions between the first and last inner codes, so the sine's
-amplitude need not be known. A histogram is refused when its counts do not add up to 2^17, when
-it is truncated or garbled, or when either end code holds fewer than 100 samples. ``unawin sndr
-FILE`` gives the SNDR and ENOB of a coherent record of codes, one a line.
+The example's frame is the SDO stream of mismatch sample 1 at ss_n40C_1v62 from the model bench of
+the run of section 3, whose curve is in section 5. The method rescales the transitions between the
+first and last inner codes, so the sine's amplitude need not be known. A histogram is refused when
+its counts do not add up to 2^17, when it is truncated or garbled, or when either end code holds
+fewer than 100 samples. ``unawin sndr FILE`` gives the SNDR and ENOB of a coherent record of codes,
+one a line.
