@@ -448,8 +448,8 @@ mismatch draw (benches/model_parameters.py):
 - the VX pole, whose time constant is the source resistance plus the selected gate's Ron against
   VX, times the whole VX load against VX;
 - the decision time ``t0 + tau ln(V1/|overdrive|)``, fitted on rising decisions of the array's
-  slices at 2, 6 and 50 mV beyond their trip points; an output still undecided at the capture edge is
-  captured as a random bit;
+  slices at 2, 6 and 50 mV beyond their trip points; an output still undecided at the capture
+  edge is captured as a random bit;
 - a Gaussian noise at each decision, whose sigma is an estimate from .noise of the preamp and of
   the latch's input pair (0.157 mV at the nominal draw of ss_n40C_1v62 in the run of section 3),
   because ngspice has no periodic noise analysis and its devices are silent in transient.
