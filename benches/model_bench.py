@@ -93,16 +93,17 @@ def histogram_figures(counts, thresholds):
 
 def histogram_run(folder, params_path, seed):
     cycles = coherent_cycles(HISTOGRAM, TEST_FREQUENCY, FS)
-    output = run_model(TESTBENCHES / "tb_model_histogram.sv", folder, params_path, seed, {
-        "samples": HISTOGRAM, "cycles": cycles, "centre": TEST_CENTRE,
+    output = run_model(TESTBENCHES / "tb_model_sine.sv", folder, params_path, seed, {
+        "test": 1, "samples": HISTOGRAM, "cycles": cycles, "centre": TEST_CENTRE,
         "amplitude": TEST_AMPLITUDE, "steps": 1})
+    (folder / "histogram.log").write_text(output)
     return decode_stream(frame_from_output(output))
 
 
 def record_run(folder, params_path, seed, frequency, name):
     cycles = coherent_cycles(RECORD, frequency, FS)
-    output = run_model(TESTBENCHES / "tb_model_record.sv", folder, params_path, seed, {
-        "samples": RECORD, "cycles": cycles, "centre": SINE_CENTRE,
+    output = run_model(TESTBENCHES / "tb_model_sine.sv", folder, params_path, seed, {
+        "test": 0, "samples": RECORD, "cycles": cycles, "centre": SINE_CENTRE,
         "amplitude": SINE_AMPLITUDE, "steps": RECORD_STEPS})
     (folder / f"record_{name}.log").write_text(output)
     return sndr(codes_from_output(output, RECORD), cycles)

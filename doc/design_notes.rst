@@ -311,6 +311,9 @@ item that signoff/pending held.
 9. Logic and its flow
 ---------------------
 
+The figures of this section are from RTL simulation (Icarus and Verilator) and from single runs
+of flow/run.sh, on the versions that each entry describes.
+
 9.1 A loop function beyond Yosys's Verilog reader
    The stock flow's default front end, ``read_verilog -sv``, stops on the count-of-ones function of
    unawin_encoder. The flow reads the logic with the slang front end (``SYNTH_HDL_FRONTEND =
@@ -349,8 +352,19 @@ item that signoff/pending held.
       * - DONE left out of reset
         - 130 (reset test)
 
+   The flow's rows were run once on a scratch copy whose encoder takes its majority and count of
+   ones from the falling-edge capture flops, leaving out the rising-edge register, so the count
+   has half a cycle. ``bash flow/run.sh`` there gave a routed setup slack of -3.59 ns at the slow
+   corner against 0.620 ns in the project, with a hold slack of 0.222 ns and no violations, which
+   bears out the full cycle that the architecture gives the count.
+
 10. Model and its benches
 -------------------------
+
+The figures of this section come from single-corner ``signoff sim`` runs of the model and
+thresholds benches, or of the entry's own deck, on the preamp, latch and bias as Magic extracted
+them with the ladder and the mux from the schematic. Figures named as the model's come from the
+model with its parameters from those runs.
 
 10.1 Inputs taken as linear between updates
    The first model drew its inputs as straight lines between the testbench's updates. A DC step
@@ -431,10 +445,16 @@ item that signoff/pending held.
    alone for its final three minutes. Its faults stage took 426 s, nearly all of it the ramp at
    tt_027C_1v80 that swapped_preamp_inputs runs again.
 
-   Two changes followed. The thresholds bench runs the converter's fifteen windows as three parts
-   of five at once, each from its own reset in its own folder, and gave the same 0.0202 LSB at
-   tt_027C_1v80. The fault swapped_preamp_inputs now fails the row code_centres, whose bench
-   holds VIN at the centre of each code for one sample (22 clock cycles, about 90 s against 450 s
-   for the ramp). A scratch copy with the fault read 4 wrong codes at tt_027C_1v80 (codes 6 to 9
-   read 7, 8, 7 and 8), against 0 in the project. ramp_typical caught the same fault in every
-   CI run before this one, the last at commit 8cd2959.
+   Two changes followed. The thresholds bench runs the converter's fifteen windows as three parts of
+   five at once, each from its own reset in its own folder, and gave the same 0.0202 LSB at
+   tt_027C_1v80. The fault swapped_preamp_inputs now fails the row code_centres, whose bench holds
+   VIN at the centre of each code for one sample (22 clock cycles, about 90 s against 450 s for the
+   ramp). A scratch copy with the fault read 4 wrong codes at tt_027C_1v80 on the extracted slices
+   (codes 6 to 9 read 7, 8, 7 and 8), against 0 in the project. ramp_typical caught the same fault
+   in every CI run before this one, the last at commit 8cd2959.
+
+11.2 Last code centre without a sample
+   The first centres deck stopped at 216 ns. The code of the last centre, sampled at 192 ns, is
+   read 2 ns after the edge at 212 ns, but the reader needs the edge after that one as well to
+   bound its read, so the run failed with no sample at 1.08125 V. The deck now runs to 226 ns.
+

@@ -62,7 +62,7 @@ def save(figure, name):
     figure.tight_layout()
     figure.savefig(PLOTS / name, dpi=110)
     plt.close(figure)
-    print(f"plot_datasheet: wrote doc/plots/{name}")
+    print(f"plot_datasheet: wrote {PLOTS / name}")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -145,7 +145,7 @@ def linearity_plot(run):
     folder = run / "spec" / "model" / DRAW
     if not folder.is_dir():
         raise PlotError(f"no model run of {DRAW}")
-    frame = re.findall(r"(?m)^sdo = (\S*)\s*$", read(folder / "tb_model_histogram.log"))
+    frame = re.findall(r"(?m)^sdo = (\S*)\s*$", read(folder / "histogram.log"))
     if len(frame) != 1:
         raise PlotError("expected one serial frame in the model's histogram run")
     measured = sine_histogram(decode_stream(frame[0]), bits=4, samples=1 << 17)

@@ -227,7 +227,8 @@ The latch energy budget of 0.25 pJ a cycle is no longer claimed, as the extracte
 
 The threshold_agreement row runs at the nominal typical draw, where the slices' offsets are only
 systematic (under 0.05 LSB). A model whose offsets had the wrong sign passes it (0.081 LSB in a
-scratch run) and fails model_dnl_error over its mismatch samples instead (design notes, 10.6).
+scratch run against the extracted slices) and fails model_dnl_error over its mismatch samples
+instead (0.395 and 0.405 LSB on the model at ss_n40C_1v62, design notes, 10.6).
 
 One test case of the measurement package is a listed miss, marked `xfail` in
 `tests/test_spectrum.py`: the ideal 4-bit quantizer does not come within 0.2 dB of
