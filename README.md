@@ -205,6 +205,10 @@ benches and the logic in) and at 2e24c2c (the run whose figures section 2 gives)
 | signoff/unawin_core.toml, pex, lvs, drc, spec and faults | 31 s | 27 s |
 | Python tests | 10 s (278 tests) | 6 s (286 tests) |
 
+It ran a third time at 2efd7df, after the model bench's two sine testbenches became one, in
+1252 s (spec 1054 s, faults 152 s, 139 CPU-minutes), with both configurations at `SIGNOFF PASS`
+and every row's worst and least figure the same as at 2e24c2c.
+
 The first run was over the 30 minutes that CI aims at. The thresholds bench's single run of
 753 s started late and ended last, and the fault swapped_preamp_inputs reran the 450 s ramp. The
 second run has the thresholds converter in three parts at once and that fault on the 22-cycle
