@@ -12,7 +12,7 @@ SETUP   := build/setup.stamp
 GDS     := build/gds/unawin_core.gds
 
 .DELETE_ON_ERROR:
-.PHONY: all setup cosim layout layout-plot logic flow ramp model thresholds dynamic latch-energy tables plots pytest signoff test clean
+.PHONY: all setup cosim layout layout-plot logic flow ramp model model-draws thresholds dynamic latch-energy tables plots pytest signoff test clean
 
 all: setup cosim layout
 
@@ -52,11 +52,21 @@ flow:
 model: setup layout
 	signoff sim -j 1 signoff/unawin.toml model --corner $(or $(MODEL_CORNER),ss_n40C_1v62) --samples 0
 
+# the 30 draws with their own dynamics against none, and their SNDR, for the record
+DRAWS := build/signoff/unawin.model_draws
+
+model-draws: setup layout
+	@status=0; \
+	UNAWIN_DRAW_DYNAMICS=1 signoff sim -j 3 --out $(DRAWS) signoff/unawin.toml model \
+	  --corner ss_n40C_1v62 || status=1; \
+	$(PYTHON) benches/model_bench.py --draws $(DRAWS)/spec/model || status=1; \
+	exit $$status
+
 thresholds: setup cosim layout
 	signoff sim signoff/unawin.toml thresholds --corner tt_027C_1v80
 
 dynamic: setup cosim layout
-	signoff sim signoff/unawin.toml dynamic --corner tt_027C_1v80
+	signoff sim signoff/unawin.toml dynamic --corner tt_027C_1v80,ss_n40C_1v62
 
 ramp: setup cosim
 	signoff sim signoff/unawin.toml ramp --corner $(CORNER)

@@ -15,7 +15,9 @@ The model then runs the whole record with one more sample at each end, and the t
     share       = samples with a nonzero difference / samples
 
 The model's clock edges are placed where the converter's CLK crossed half its swing, so the
-delay of the kit's clock inverters in the harness does not count against the model.
+delay of the kit's clock inverters in the harness does not count against the model. The bench
+also prints the SNDR of each record and of an ideal 4-bit quantizer on the same instants, whose
+thresholds lie at VREFB + (k - 0.5) LSB of the nominal window.
 """
 
 import math
@@ -32,27 +34,32 @@ from model_bench import FS, SINE_AMPLITUDE, SINE_CENTRE
 from ramp_codes import rising_edges
 from thresholds import FIRST_EDGE, LATENCY, PERIOD, READ_DELAY, ThresholdError
 
-from unawin import MeasurementError, coherent_cycles
+from unawin import MeasurementError, coherent_cycles, sndr
 
 ROOT  = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "dynamic"
 
 # ---- record ------------------------------------------------------------------------------------
-# 36 samples and 17 cycles put the sine at 47.2 MHz, where its slope reaches 2.2 LSB/ns. The
+# 76 samples and 37 cycles put the sine at 48.68 MHz, where its slope reaches 57.8 mV/ns. The
 # samples sit a quarter of their phase spacing off the sine's zero crossing, so no two take the
-# same value.
-RECORD       = 36
+# same value. A record of 36 samples could not tell apertures 40 ps apart.
+RECORD       = 76
 CYCLES       = coherent_cycles(RECORD, FS / 2, FS)
 FREQUENCY    = CYCLES * FS / RECORD
 PHASE_OFFSET = 0.25
+
+# ideal quantizer of the nominal window
+VREFB = 0.700
+LSB   = 0.025
+CODES = 16
 
 # Reset ends at 10 ns, so the encoder keeps the sample at the second edge. The first edge after
 # the operating point is left out as well.
 LEAD = 2
 
-# The converter costs about 3.5 s of CPU a clock cycle, and the parameters run beside it, so
-# three parts keep to four ngspice runs at once.
-PARTS = 3
+# The converter costs about 3.5 s of CPU a clock cycle, and every part repeats the lead-in and
+# the latency, so two parts beside the parameters' run keep both the CPU and the wall time low.
+PARTS = 2
 
 # A slip of two samples at 17/36 of fs moves the sine by 1.2 ns, as much as the VX pole lags it,
 # so the alignment looks no further than one sample.
@@ -89,9 +96,17 @@ def sine_include(first, count):
     stop = FIRST_EDGE + PERIOD * (LEAD + count - 1 + LATENCY) + READ_DELAY + 1e-9
     return "\n".join([
         f".param centre = {SINE_CENTRE} amplitude = {SINE_AMPLITUDE:.9f}",
-        f".param frequency = {FREQUENCY:.9e} phase = {phase:.9f}",
+        f".param frequency = {FREQUENCY:.12e} phase = {phase:.9f}",
         f".param tstop = {stop:.4e}",
     ]) + "\n"
+
+
+def ideal_codes(count=RECORD):
+    """Codes of an ideal quantizer at the record's sampling instants."""
+    phases = phase_at_zero() + 2 * math.pi * CYCLES * np.arange(count) / RECORD
+    levels = SINE_CENTRE + SINE_AMPLITUDE * np.sin(phases)
+    thresholds = VREFB + (np.arange(1, CODES) - 0.5) * LSB
+    return np.searchsorted(thresholds, levels, side="right")
 
 
 def clock_delay(edges):
@@ -174,7 +189,8 @@ def measure(folder, header, netlist, seed):
     parts = plan()
     folders = [folder / f"part{number}" for number in range(1, len(parts) + 1)]
     with ThreadPoolExecutor(max_workers=len(parts) + 1) as pool:
-        params_run = pool.submit(model_parameters.measure, folder, header, netlist)
+        params_run = pool.submit(model_parameters.measure, folder, header, netlist,
+                                 steep=False)
         runs = [pool.submit(converter_part, first, count, part_folder, header, netlist)
                 for (first, count), part_folder in zip(parts, folders)]
         params = params_run.result()
@@ -201,11 +217,19 @@ def main():
             OSError) as error:
         sys.exit(f"dynamic: {error}")
 
+    aligned = np.asarray(model[MAX_SLIP + slip:MAX_SLIP + slip + len(converter)])
+    ideal = ideal_codes()
+    try:
+        spectra = {name: sndr(codes, CYCLES) for name, codes in
+                   (("converter", converter), ("model", aligned), ("ideal", ideal))}
+    except MeasurementError as error:
+        sys.exit(f"dynamic: {error}")
+
     with open(folder / "codes.txt", "w") as table:
-        table.write("sample  model  converter  difference\n")
+        table.write("sample  ideal  model  converter  difference\n")
         for sample, (theirs, difference) in enumerate(zip(converter, differences)):
-            ours = model[MAX_SLIP + slip + sample]
-            table.write(f"{sample:6d}  {ours:5d}  {theirs:9d}  {difference:10d}\n")
+            table.write(f"{sample:6d}  {ideal[sample]:5d}  {aligned[sample]:5d}  {theirs:9d}  "
+                        f"{difference:10d}\n")
 
     print(f"max_code_difference = {largest}")
     print(f"differing_share = {share:.4f}")
@@ -213,8 +237,10 @@ def main():
     print(f"latency_slip = {slip}")
     print(f"frequency_mhz = {FREQUENCY * 1e-6:.4f}")
     print(f"clock_delay_ps = {delay * 1e12:.1f}")
-    for name in ("preamp_tau_ns", "aperture_ns", "aperture_rise_ns", "aperture_fall_ns",
-                 "tap_drag_tau_ns", "tap_drag_rise_ns_8", "tap_drag_fall_ns_8"):
+    for name, value in spectra.items():
+        print(f"sndr_{name}_db = {value:.3f}")
+    for name in ("preamp_tau_ns", "preamp_limit_mv", "aperture_ns", "aperture_rise_ns",
+                 "aperture_fall_ns", "tap_drag_tau_ns", "tap_drag_rise_ns_8", "tap_drag_fall_ns_8"):
         print(f"{name} = {params[name]:.4f}")
     print(f"cpu_s = {model_parameters.cpu_seconds() - start_cpu:.1f}")
     print(f"wall_s = {time.monotonic() - start_wall:.1f}")

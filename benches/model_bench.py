@@ -17,6 +17,16 @@ where DNL_thresholds comes from the model's own thresholds by the package's thre
 Normal mode: a -0.5 dBFS sine on VIN centred on 0.900 V, coherent over 4096 samples with a prime
 cycle count, near fs/10 (sndr_db) and near fs/2 (sndr_nyquist_db).
 
+The nominal draw measures every parameter and runs both modes. A mismatch draw measures the
+thresholds, the decision law and the noise alone (the VX load deck still gives C(VX) at T8), and
+runs the test mode on the model with dynamics = 0, because the dynamics barely act on the 1 MHz
+sine. With UNAWIN_DRAW_DYNAMICS=1 every run measures its own dynamics, runs both records and the
+test mode with and without them:
+
+    dnl_dynamics_shift_lsb = max over codes |DNL_dynamics - DNL_without_dynamics|
+
+and `model_bench.py --draws FOLDER` tabulates such a run's draws.
+
 Decision time: the model at 1 mV beyond the threshold of the decision deck's comparator, rising
 after a decision at VREFB and falling after one at VREFT, beside benches/decision.sp run at the
 same corner. Each gives the slower of its two:
@@ -34,6 +44,7 @@ with VX and its tap driven ideally (benches/model/aperture.sp) and from the whol
                 lagged by tau_drag, the decay time of the taps' excursion after the ramp
 """
 
+import argparse
 import os
 import re
 import sys
@@ -42,8 +53,9 @@ from pathlib import Path
 import numpy as np
 
 
-from model_parameters import (ModelError, figures, measure, run_deck, run_model, timed,
-                              write_deck, write_parameters)
+from model_parameters import (ModelError, cpu_seconds, figures, measure, measure_without_dynamics,
+                              read_parameters, run_deck, run_model, timed, write_deck,
+                              write_parameters)
 
 from unawin import (MeasurementError, coherent_cycles, decode_stream, sine_histogram, sndr,
                     threshold_linearity, worst)
@@ -71,6 +83,12 @@ DECISION_DECK      = Path(__file__).resolve().parent / "decision.sp"
 DECISION_OVERDRIVE = 1.0
 
 TESTBENCHES = Path(__file__).resolve().parent / "model"
+
+# draws with their own dynamics (make model-draws), and the test-mode DNL shift that the draws
+# without dynamics rest on, at the draws with the largest offsets
+DRAW_DYNAMICS = "UNAWIN_DRAW_DYNAMICS"
+SHIFT_LIMIT   = 0.01
+SHIFT_DRAWS   = 3
 
 FRAME = re.compile(r"(?m)^sdo = (\S*)\s*$")
 CODES = re.compile(r"(?m)^codes = (\S*)\s*$")
@@ -108,16 +126,25 @@ def histogram_figures(counts, thresholds):
     return dnl_max, dnl_code, dnl_error, error_code
 
 
+def dynamics_shift(counts, counts_without):
+    """(largest |DNL change| over codes, its code) between the histograms with and without the
+    model's dynamics."""
+    change = (sine_histogram(counts, bits=BITS, samples=HISTOGRAM).dnl
+              - sine_histogram(counts_without, bits=BITS, samples=HISTOGRAM).dnl)
+    code, shift = worst(change)
+    return shift, code
+
+
 # ------------------------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------------------------
 
-def histogram_run(folder, params_path, seed):
+def histogram_run(folder, params_path, seed, name="histogram"):
     cycles = coherent_cycles(HISTOGRAM, TEST_FREQUENCY, FS)
     output = run_model(TESTBENCHES / "tb_model_sine.sv", folder, params_path, seed, {
         "test": 1, "samples": HISTOGRAM, "cycles": cycles, "centre": TEST_CENTRE,
         "amplitude": TEST_AMPLITUDE, "steps": 1})
-    (folder / "histogram.log").write_text(output)
+    (folder / f"{name}.log").write_text(output)
     return decode_stream(frame_from_output(output))
 
 
@@ -172,6 +199,14 @@ def decision_run(folder, header, netlist, params, seed):
     return model, bench
 
 
+def draw_dynamics():
+    """Whether UNAWIN_DRAW_DYNAMICS asks every run for its own dynamics."""
+    value = os.environ.get(DRAW_DYNAMICS, "")
+    if value not in ("", "0", "1"):
+        raise ModelError(f"{DRAW_DYNAMICS} is {value!r}, not 0 or 1")
+    return value == "1"
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -186,7 +221,12 @@ def main():
 
     times = {}
     try:
-        params = measure(folder, header, netlist, times=times)
+        compare = draw_dynamics()
+        dynamic = nominal or compare
+        if dynamic:
+            params = measure(folder, header, netlist, times=times)
+        else:
+            params = measure_without_dynamics(folder, header, netlist, times=times)
         params_path = folder / "model.params"
         write_parameters(params, params_path)
         thresholds = [params[f"threshold_{k}"] for k in range(1, SLICES + 1)]
@@ -194,9 +234,18 @@ def main():
         with timed(times, "histogram"):
             counts = histogram_run(folder, params_path, seed)
             dnl_max, dnl_code, dnl_error, error_code = histogram_figures(counts, thresholds)
-        with timed(times, "records"):
-            sndr_db = record_run(folder, params_path, seed, FS / 10, "fs10")
-            sndr_nyquist_db = record_run(folder, params_path, seed, FS / 2, "nyquist")
+        if compare:
+            with timed(times, "histogram_without_dynamics"):
+                without_path = folder / "model_without_dynamics.params"
+                write_parameters(dict(params, dynamics=0), without_path)
+                counts_without = histogram_run(folder, without_path, seed,
+                                               "histogram_without_dynamics")
+                dnl_without = histogram_figures(counts_without, thresholds)[0]
+                shift, shift_code = dynamics_shift(counts, counts_without)
+        if dynamic:
+            with timed(times, "records"):
+                sndr_db = record_run(folder, params_path, seed, FS / 10, "fs10")
+                sndr_nyquist_db = record_run(folder, params_path, seed, FS / 2, "nyquist")
         if nominal:
             with timed(times, "decision"):
                 decision_model, decision_bench = decision_run(folder, header, netlist, params,
@@ -208,24 +257,118 @@ def main():
     print(f"dnl_max_code = {dnl_code}")
     print(f"dnl_error_lsb = {dnl_error:.5f}")
     print(f"dnl_error_code = {error_code}")
-    print(f"sndr_db = {sndr_db:.4f}")
-    print(f"sndr_nyquist_db = {sndr_nyquist_db:.4f}")
+    if compare:
+        print(f"dnl_max_without_dynamics_lsb = {dnl_without:.5f}")
+        print(f"dnl_dynamics_shift_lsb = {shift:.5f}")
+        print(f"dnl_dynamics_shift_code = {shift_code}")
+    if dynamic:
+        print(f"sndr_db = {sndr_db:.4f}")
+        print(f"sndr_nyquist_db = {sndr_nyquist_db:.4f}")
     print(f"noise_estimate_mv = {params['noise_mv']:.5f}")
     for part in ("preamp", "ladder", "latch", "vx"):
         print(f"noise_{part}_mv = {params[f'noise_{part}_mv']:.5f}")
     print(f"t0_ns = {params['t0_ns']:.5f}")
     print(f"tau_ns = {params['tau_ns']:.5f}")
-    for name in ("preamp_tau_ns", "aperture_ns", "aperture_rise_ns", "aperture_fall_ns",
-                 "tap_drag_tau_ns", "tap_drag_rise_ns_8", "tap_drag_fall_ns_8"):
-        print(f"{name} = {params[name]:.5f}")
+    if dynamic:
+        for name in ("preamp_tau_ns", "preamp_limit_mv", "aperture_ns", "aperture_rise_ns",
+                     "aperture_fall_ns", "aperture_steep_error_ps", "tap_drag_tau_ns",
+                     "tap_drag_rise_ns_8", "tap_drag_fall_ns_8"):
+            print(f"{name} = {params[name]:.5f}")
     if nominal:
         print(f"decision_model_ns = {decision_model:.5f}")
         print(f"decision_bench_ns = {decision_bench:.5f}")
         print(f"decision_gap_ns = {decision_model - decision_bench:.5f}")
     for step, seconds in times.items():
         print(f"cpu_{step}_s = {seconds:.2f}")
+    print(f"cpu_s = {cpu_seconds():.2f}")
     return 0
 
 
+# ------------------------------------------------------------------------------------------------
+# Draws with their own dynamics
+# ------------------------------------------------------------------------------------------------
+
+DRAW_FIGURES = ("dnl_max_lsb", "dnl_max_without_dynamics_lsb", "dnl_dynamics_shift_lsb",
+                "sndr_db", "sndr_nyquist_db")
+SAMPLE = re.compile(r"_sample_(\d+)$")
+
+
+def printed_figures(text, names):
+    """The named "name = value" figures of a run's output, each printed once."""
+    values = {}
+    for line in text.split("\n"):
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match[1] in names:
+            if match[1] in values:
+                raise ModelError(f"{match[1]} printed twice")
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise ModelError(f"{match[1]} = {match[2]} is not a number") from None
+    if missing := [name for name in names if name not in values]:
+        raise ModelError(f"no {', '.join(missing)} printed, so the run was not made with "
+                         f"{DRAW_DYNAMICS}=1 or it failed")
+    return values
+
+
+def largest_offset(params):
+    """Largest |threshold_k - (VREFB + (k - 0.5) LSB)| in V, on the draw's own ladder pins."""
+    lsb = (params["vreft_pin"] - params["vrefb_pin"]) / (1 << BITS)
+    return max(abs(params[f"threshold_{k}"] - params["vrefb_pin"] - (k - 0.5) * lsb)
+               for k in range(1, SLICES + 1))
+
+
+def draw_rows(folder):
+    """(sample or None for the nominal draw, offset in V, figures) of each run in a model bench
+    folder, the nominal draw first."""
+    rows = []
+    for run in sorted(path for path in Path(folder).iterdir() if path.is_dir()):
+        sample = SAMPLE.search(run.name)
+        try:
+            figures_of_run = printed_figures((run / "command.log").read_text(), DRAW_FIGURES)
+            offset = largest_offset(read_parameters(run / "model.params"))
+        except (ModelError, OSError, KeyError) as error:
+            raise ModelError(f"{run.name}: {error}") from None
+        rows.append((int(sample[1]) if sample else None, offset, figures_of_run))
+    if sum(1 for sample, _, _ in rows if sample) < SHIFT_DRAWS:
+        raise ModelError(f"{folder} holds fewer than {SHIFT_DRAWS} mismatch draws")
+    return sorted(rows, key=lambda row: -1 if row[0] is None else row[0])
+
+
+def draws_table(folder):
+    """Prints the draws' table and the shift at the largest offsets; 1 if the shift is
+    SHIFT_LIMIT or more there."""
+    rows = draw_rows(folder)
+    print("| Draw | Largest offset (mV) | DNL, dynamics (LSB) | DNL, none (LSB) | Shift (LSB) "
+          "| SNDR fs/10 (dB) | SNDR fs/2 (dB) |")
+    print("|---|---|---|---|---|---|---|")
+    for sample, offset, values in rows:
+        print(f"| {'nominal' if sample is None else sample} | {offset * 1e3:.2f} "
+              f"| {values['dnl_max_lsb']:.4f} | {values['dnl_max_without_dynamics_lsb']:.4f} "
+              f"| {values['dnl_dynamics_shift_lsb']:.5f} | {values['sndr_db']:.3f} "
+              f"| {values['sndr_nyquist_db']:.3f} |")
+
+    draws = [row for row in rows if row[0] is not None]
+    largest = sorted(draws, key=lambda row: -row[1])[:SHIFT_DRAWS]
+    worst_sample, _, worst_values = max(largest, key=lambda row: row[2]["dnl_dynamics_shift_lsb"])
+    worst_shift = worst_values["dnl_dynamics_shift_lsb"]
+    names = ", ".join(f"sample {sample} ({offset * 1e3:.2f} mV)" for sample, offset, _ in largest)
+    print(f"largest offsets: {names}")
+    print(f"largest shift there: {worst_shift:.5f} LSB at sample {worst_sample}, "
+          f"{'under' if worst_shift < SHIFT_LIMIT else 'not under'} {SHIFT_LIMIT} LSB")
+    print(f"largest shift over {len(draws)} draws: "
+          f"{max(values['dnl_dynamics_shift_lsb'] for _, _, values in draws):.5f} LSB")
+    return 0 if worst_shift < SHIFT_LIMIT else 1
+
+
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="model DNL and SNDR through unawin_digital")
+    parser.add_argument("--draws", metavar="FOLDER",
+                        help="tabulate the runs in FOLDER, made with UNAWIN_DRAW_DYNAMICS=1")
+    arguments = parser.parse_args()
+    if arguments.draws:
+        try:
+            sys.exit(draws_table(arguments.draws))
+        except (ModelError, OSError) as error:
+            sys.exit(f"model_bench: {error}")
     sys.exit(main())

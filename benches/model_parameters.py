@@ -22,10 +22,15 @@ corner and mismatch draw, run through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and 
     tau_pre        benches/model/aperture.sp, the preamp bench's method: an AC run of one slice at
                    its trip point, VX and its tap driven ideally and the latch in reset, gives
                    tau_pre = 1 / (2 pi f_3dB) of (OUTP - OUTN) / VX
+    L              the same deck's DC sweep of VX about the trip point: the preamplifier's output
+                   limits at G L, G being its gain at the trip point, so
+                       L = (OUTP - OUTN at +150 mV  -  the same at -150 mV) / (2 G)
     t_ap           the same deck: VX ramps at 15 mV/ns through the slice's own trip point,
                    VX(t) = trip + s (t - t_edge - d), and d is bisected to d* where the decision
-                   flips. Behind the preamplifier's pole the ramp is P(t) = VX(t - tau_pre), so
-                   P(t_edge + t_ap) = trip gives t_ap = d* + tau_pre, the mean of both ramps.
+                   flips. The model's limited preamplifier, y' = (L tanh(x / L) - y) / tau_pre,
+                   crosses zero a lag delta(s) after its input does on the same ramp, so
+                   t_ap = d* + delta(15 mV/ns), the mean of both ramps. A ramp at the dynamic
+                   record's steepest slope checks it: d* there should be t_ap - delta(57.8 mV/ns).
     tap drag       benches/model/tap_drag.sp: VIN ramps up and down at 60 mV/ns through the whole
                    converter with CLK low. After the rising ramp the taps' summed excursion
                    decays as exp(-t / tau_drag), and with D the slope of VX through tau_drag,
@@ -283,17 +288,29 @@ def read_sweep(path):
     return vx, ron
 
 
-def pole_table(load_log, sweep_vin, sweep_vtest):
-    """The pole table on the load run's VX levels, with each gate's Ron interpolated there."""
-    names = [f"{kind}_{k}" for k in range(1, POLE_POINTS + 1) for kind in ("load_v", "load_ff")]
+def vx_loads(load_log):
+    """(VX levels, rising load, falling load) in V and fF from the VX load deck's log."""
+    names = [f"{kind}_{k}" for k in range(1, POLE_POINTS + 1)
+             for kind in ("load_v", "load_rise_ff", "load_fall_ff")]
     values = figures("vx_load", load_log, names)
-    levels = np.array([values[f"load_v_{k}"] for k in range(1, POLE_POINTS + 1)])
+    levels, rising, falling = (np.array([values[f"{kind}_{k}"] for k in range(1, POLE_POINTS + 1)])
+                               for kind in ("load_v", "load_rise_ff", "load_fall_ff"))
     if not np.all(np.diff(levels) > 0):
         raise ModelError("vx_load: the VX levels do not rise")
+    for name, loads in (("rising", rising), ("falling", falling)):
+        if not (np.all(np.isfinite(loads)) and np.all(loads > 0)):
+            raise ModelError(f"vx_load: a {name} load is not positive")
+    return levels, rising, falling
+
+
+def pole_table(load_log, sweep_vin, sweep_vtest):
+    """The pole table on the load run's VX levels, with each gate's Ron interpolated there."""
+    levels, rising, falling = vx_loads(load_log)
     params = {}
     for k, level in enumerate(levels, start=1):
         params[f"pole_v_{k}"] = float(level)
-        params[f"cvx_ff_{k}"] = values[f"load_ff_{k}"]
+        params[f"cvx_rise_ff_{k}"] = float(rising[k - 1])
+        params[f"cvx_fall_ff_{k}"] = float(falling[k - 1])
     for mode, (vx, ron) in (("vin", sweep_vin), ("vtest", sweep_vtest)):
         if vx[0] > levels[0] or vx[-1] < levels[-1]:
             raise ModelError(f"mux_ron: the {mode} sweep spans VX {vx[0]:.3f} to {vx[-1]:.3f} V, "
@@ -365,6 +382,46 @@ def noise_from_log(text, tau_ns, cvx_ff):
 # Preamplifier pole and aperture delay
 # ------------------------------------------------------------------------------------------------
 
+def preamp_limit_from_record(path):
+    """preamp_limit_mv and preamp_dc_gain from the deck's DC sweep of VX about the trip point."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{Path(path).name}: {error}") from None
+    if table.shape[1] < 3 or len(table) < 20:
+        raise ModelError(f"{Path(path).name}: expected the sweep, VX - tap and the output")
+    overdrive, output = table[:, -2], table[:, -1]
+    if not (np.all(np.isfinite(table)) and np.all(np.diff(overdrive) > 0)):
+        raise ModelError(f"{Path(path).name}: VX - tap does not rise along the sweep")
+    if not (overdrive[0] < -0.1 and overdrive[-1] > 0.1):
+        raise ModelError(f"{Path(path).name}: the sweep does not reach 100 mV on both sides")
+    centre = int(np.argmin(np.abs(overdrive)))
+    low, high = max(centre - 1, 0), min(centre + 1, len(overdrive) - 1)
+    gain = (output[high] - output[low]) / (overdrive[high] - overdrive[low])
+    swing = (output[-1] - output[0]) / 2
+    if not (gain > 1 and swing > 0):
+        raise ModelError(f"{Path(path).name}: gain {gain} and swing {swing} V at the trip point")
+    return {"preamp_limit_mv": swing / gain * 1e3, "preamp_dc_gain": float(gain)}
+
+
+def limited_lag(tau_ns, limit_mv, slope_mv_ns, span_mv=60.0, step_ns=0.001):
+    """Delay (ns) of the model's limited preamplifier crossing zero behind its input, on a ramp at
+    slope_mv_ns from span_mv below the trip point, settled there first."""
+    if not (tau_ns > 0 and limit_mv > 0 and slope_mv_ns > 0 and span_mv > 0):
+        raise ModelError(f"limited lag of tau {tau_ns} ns, L {limit_mv} mV, slope {slope_mv_ns}")
+    decay = math.exp(-step_ns / tau_ns)
+    time = np.arange(0.0, span_mv / slope_mv_ns + 10 * tau_ns, step_ns)
+    drive = limit_mv * np.tanh((slope_mv_ns * time - span_mv) / limit_mv)
+    output = drive[0]
+    for index in range(1, len(time)):
+        rate = (drive[index] - drive[index - 1]) / step_ns
+        settled = drive[index] - rate * tau_ns
+        output = settled + (output - drive[index - 1] + rate * tau_ns) * decay
+        if output >= 0:
+            return float(time[index] - span_mv / slope_mv_ns)
+    raise ModelError("limited lag: the preamplifier does not cross its trip point on the ramp")
+
+
 def preamp_tau_from_log(text):
     """preamp_tau_ns from the aperture deck's AC run."""
     pole = figures("aperture", text, ["preamp_pole_hz"])["preamp_pole_hz"]
@@ -373,27 +430,43 @@ def preamp_tau_from_log(text):
     return {"preamp_tau_ns": 1e9 / (2 * math.pi * pole), "preamp_pole_mhz": pole * 1e-6}
 
 
-def aperture(crossing_rise_ns, crossing_fall_ns, preamp_tau_ns):
-    """aperture_ns and each ramp's own value from the crossings where the decision flips."""
+GENTLE_SLOPE_MV_NS = 15.0
+STEEP_SLOPE_MV_NS  = 57.8
+
+
+def aperture(crossings, preamp_tau_ns, limit_mv):
+    """aperture_ns, each gentle ramp's own value and the steep ramps' departure from the model,
+    from the crossings (ns) where the decision flips: rise, fall and, where the steep ramps ran,
+    steep_rise and steep_fall."""
     if not preamp_tau_ns > 0:
         raise ModelError(f"aperture: preamplifier time constant {preamp_tau_ns} ns")
     low, high = CROSSING_WINDOW_NS
-    for name, crossing in (("rising", crossing_rise_ns), ("falling", crossing_fall_ns)):
+    for name, crossing in crossings.items():
         if not low + 0.01 < crossing < high - 0.01:
             raise ModelError(f"aperture: the {name} ramp flips the decision at {crossing} ns, "
                              f"at the end of its search from {low} to {high} ns")
-    rise = crossing_rise_ns + preamp_tau_ns
-    fall = crossing_fall_ns + preamp_tau_ns
+    gentle = limited_lag(preamp_tau_ns, limit_mv, GENTLE_SLOPE_MV_NS)
+    steep = limited_lag(preamp_tau_ns, limit_mv, STEEP_SLOPE_MV_NS)
+    rise = crossings["rise"] + gentle
+    fall = crossings["fall"] + gentle
     value = (rise + fall) / 2
     if not value > 0:
         raise ModelError(f"aperture: the slice takes VX {-value:.4f} ns before the clock edge "
-                         "once the preamplifier's pole is taken out")
-    return {"aperture_ns": value, "aperture_rise_ns": rise, "aperture_fall_ns": fall}
+                         "once the preamplifier's lag is taken out")
+    params = {"aperture_ns": value, "aperture_rise_ns": rise, "aperture_fall_ns": fall,
+              "aperture_lag_gentle_ns": gentle, "aperture_lag_steep_ns": steep}
+    if "steep_rise" in crossings or "steep_fall" in crossings:
+        measured = (crossings["steep_rise"] + crossings["steep_fall"]) / 2
+        params["aperture_steep_error_ps"] = (measured - (value - steep)) * 1e3
+    return params
 
 
-def aperture_from_log(text, preamp_tau_ns):
-    values = figures("aperture", text, ["crossing_rise_ns", "crossing_fall_ns"])
-    return aperture(values["crossing_rise_ns"], values["crossing_fall_ns"], preamp_tau_ns)
+def aperture_from_log(text, preamp_tau_ns, limit_mv, steep=True):
+    names = {"rise": "crossing_rise_ns", "fall": "crossing_fall_ns"}
+    if steep:
+        names.update(steep_rise="crossing_steep_rise_ns", steep_fall="crossing_steep_fall_ns")
+    values = figures("aperture", text, list(names.values()))
+    return aperture({key: values[name] for key, name in names.items()}, preamp_tau_ns, limit_mv)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -473,10 +546,11 @@ def drag_from_record(time, vx, taps, thresholds):
 
 
 def load_at(params, level):
-    """VX load (fF) of the pole table at a VX level."""
+    """VX load (fF) of the pole table at a VX level, the mean of both directions."""
     count = sum(1 for name in params if re.fullmatch(r"pole_v_\d+", name))
     levels = [params[f"pole_v_{k}"] for k in range(1, count + 1)]
-    loads = [params[f"cvx_ff_{k}"] for k in range(1, count + 1)]
+    loads = [(params[f"cvx_rise_ff_{k}"] + params[f"cvx_fall_ff_{k}"]) / 2
+             for k in range(1, count + 1)]
     return float(np.interp(level, levels, loads))
 
 
@@ -502,10 +576,10 @@ def timed(times, step):
             times[step] = times.get(step, 0.0) + cpu_seconds() - start
 
 
-def measure(folder, header, netlist, times=None, steps=ARRAY_STEPS):
+def measure(folder, header, netlist, times=None, steps=ARRAY_STEPS, steep=True):
     """Every model parameter for this corner and draw. Raises ModelError on any failed run."""
     params = measure_array(folder, header, netlist, times, steps)
-    return measure_dynamics(folder, header, netlist, params, times)
+    return measure_dynamics(folder, header, netlist, params, times, steep)
 
 
 def measure_array(folder, header, netlist, times=None, steps=ARRAY_STEPS):
@@ -519,8 +593,17 @@ def measure_array(folder, header, netlist, times=None, steps=ARRAY_STEPS):
     return params
 
 
-def measure_dynamics(folder, header, netlist, array_params, times=None):
-    """The array's parameters with the VX pole, noise, aperture and taps' drag added."""
+def aperture_deck(steep=True):
+    """benches/model/aperture.sp, without its steep ramps' check unless steep."""
+    text = (DECKS / "aperture.sp").read_text()
+    if text.count("\nforeach run 1 2 3 4\n") != 1:
+        raise ModelError("benches/model/aperture.sp does not run its ramps as foreach run 1 2 3 4")
+    return text if steep else text.replace("\nforeach run 1 2 3 4\n", "\nforeach run 1 2\n")
+
+
+def measure_dynamics(folder, header, netlist, array_params, times=None, steep=True):
+    """The array's parameters with the VX pole, noise, aperture and taps' drag added. The
+    aperture deck's steep ramps, a check that no parameter rests on, run only when steep."""
     folder = Path(folder)
     header, netlist = str(header), str(netlist)
     params = dict(array_params)
@@ -556,10 +639,14 @@ def measure_dynamics(folder, header, netlist, array_params, times=None):
                                      load_at(params, params["threshold_8"])))
 
     with timed(times, "aperture"):
-        deck = write_deck(folder, "aperture", (DECKS / "aperture.sp").read_text(), header, netlist)
+        transfer = folder / "preamp_transfer.txt"
+        transfer.unlink(missing_ok=True)
+        deck = write_deck(folder, "aperture", aperture_deck(steep), header, netlist)
         log = run_deck(deck)
         params.update(preamp_tau_from_log(log))
-        params.update(aperture_from_log(log, params["preamp_tau_ns"]))
+        params.update(preamp_limit_from_record(transfer))
+        params.update(aperture_from_log(log, params["preamp_tau_ns"], params["preamp_limit_mv"],
+                                        steep))
 
     with timed(times, "drag"):
         record = folder / "tap_drag.txt"
@@ -573,6 +660,41 @@ def measure_dynamics(folder, header, netlist, array_params, times=None):
         params.update(drag_from_record(*read_drag_record(record), thresholds))
 
     params["setup_ns"] = SETUP_NS
+    params["dynamics"] = 1
+    return params
+
+
+def measure_without_dynamics(folder, header, netlist, times=None, steps=ARRAY_STEPS):
+    """The array's parameters and the noise estimate, for the model with dynamics = 0. The VX
+    load deck still runs, as kT/C needs C(VX) at T8, but the mux's on-resistance does not."""
+    folder = Path(folder)
+    header, netlist = str(header), str(netlist)
+    params = measure_array(folder, header, netlist, times, steps)
+
+    with timed(times, "vx_load"):
+        rsource_vin, rsource_vtest = source_resistances()
+        adc = folder / "decks" / "unawin_adc_vx.spice"
+        adc.parent.mkdir(exist_ok=True)
+        adc.write_text(with_vx_port((ROOT / "analog" / "unawin_adc.spice").read_text()))
+        title, body = (DECKS / "vx_load.sp").read_text().split("\n", 1)
+        text = "\n".join([title, f'.include "{adc}"',
+                          f".param rsource_vin = {rsource_vin} rsource_vtest = {rsource_vtest}",
+                          body])
+        log = run_deck(write_deck(folder, "vx_load", text, header, netlist))
+        levels, rising, falling = vx_loads(log)
+        load = float(np.interp(params["threshold_8"], levels, (rising + falling) / 2))
+
+    with timed(times, "noise"):
+        text = (DECKS / "noise.sp").read_text()
+        if text.count("\n.control") != 1:
+            raise ModelError("benches/model/noise.sp has no single .control")
+        text = text.replace("\n.control", f"\n{latch_pair()}\n\n.control")
+        deck = write_deck(folder, "noise", text, header, netlist)
+        params.update(noise_from_log(run_deck(deck), params["tau_ns"], load))
+
+    params["cvx_t8_ff"] = load
+    params["setup_ns"] = SETUP_NS
+    params["dynamics"] = 0
     return params
 
 

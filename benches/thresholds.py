@@ -273,7 +273,7 @@ def measure(folder, header, netlist, seed):
         part_folder.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=len(parts) + 1) as pool:
         params_run = pool.submit(model_parameters.measure_dynamics, folder, header, netlist,
-                                 array_params)
+                                 array_params, steep=False)
         runs = [pool.submit(converter_run, part_levels, part_folder, header, netlist)
                 for (part_levels, _), part_folder in zip(parts, folders)]
         params = params_run.result()

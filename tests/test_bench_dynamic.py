@@ -35,8 +35,8 @@ def include_values(text):
 # ------------------------------------------------------------------------------------------------
 
 def test_record_near_nyquist_with_distinct_phases():
-    assert dynamic.CYCLES == 17
-    assert dynamic.FREQUENCY == pytest.approx(47.222e6, rel=1e-4)
+    assert dynamic.CYCLES == 37
+    assert dynamic.FREQUENCY == pytest.approx(48.684e6, rel=1e-4)
     phases = (dynamic.CYCLES * np.arange(dynamic.RECORD) + dynamic.PHASE_OFFSET) \
         / dynamic.RECORD % 1
     values = np.round(np.sin(2 * np.pi * phases), 9)
@@ -146,16 +146,18 @@ def test_no_samples_give_no_figure():
 @pytest.mark.parametrize("delay", [0.0, 150e-12])
 def test_model_record_follows_both_poles_and_the_aperture(tmp_path, delay):
     # Ideal thresholds and no noise. VX has a flat pole of (100 + 900) Ohm x 1 pF = 1 ns on VIN,
-    # the preamplifier another of 0.5 ns, and the comparators take it 0.3 ns after each edge.
+    # the preamplifier another of 0.5 ns, linear over any input, and the comparators take it
+    # 0.3 ns after each edge.
     params = {f"threshold_{k}": 0.7 + (k - 0.5) * 0.025 for k in range(1, 16)}
-    params.update(t0_ns=1.0, tau_ns=0.08, v1_mv=8.0, setup_ns=0.35, noise_mv=0.0,
+    params.update(t0_ns=1.0, tau_ns=0.08, v1_mv=8.0, setup_ns=0.35, noise_mv=0.0, dynamics=1,
                   rsource_vin_ohm=100.0, rsource_vtest_ohm=50.0, preamp_tau_ns=0.5,
-                  aperture_ns=0.3)
+                  aperture_ns=0.3, preamp_limit_mv=1e6)
     params.update({f"tap_drag_{direction}_ns_{k}": 0.0 for k in range(1, 16)
                    for direction in ("rise", "fall")}, tap_drag_tau_ns=0.6)
     for k, level in enumerate((0.6, 0.9, 1.2), start=1):
         params.update({f"pole_v_{k}": level, f"ron_vin_ohm_{k}": 900.0,
-                       f"ron_vtest_ohm_{k}": 950.0, f"cvx_ff_{k}": 1000.0})
+                       f"ron_vtest_ohm_{k}": 950.0, f"cvx_rise_ff_{k}": 1000.0,
+                       f"cvx_fall_ff_{k}": 1000.0})
     path = tmp_path / "model.params"
     model_parameters.write_parameters(params, path)
     model = dynamic.model_run(tmp_path, path, 1, delay)

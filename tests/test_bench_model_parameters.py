@@ -143,10 +143,12 @@ def test_decision_slower_at_larger_overdrive_fails():
         mp.decision_from_log(decision_log(tau=-0.05))
 
 
-def load_log(levels, loads):
+def load_log(levels, loads, falling=None):
     lines = []
-    for k, (level, load) in enumerate(zip(levels, loads), start=1):
-        lines += [f"load_v_{k} = {level:.2f}", f"load_ff_{k} = {load}"]
+    falling = loads if falling is None else falling
+    for k, (level, load, fall) in enumerate(zip(levels, loads, falling), start=1):
+        lines += [f"load_v_{k} = {level:.2f}", f"load_rise_ff_{k} = {load}",
+                  f"load_fall_ff_{k} = {fall}"]
     return "\n".join(lines) + "\n"
 
 
@@ -157,11 +159,13 @@ def test_pole_table_interpolates_each_gate_onto_the_load_levels():
     vx = np.linspace(0.6, 1.2, 61)
     sweep_vin = (vx, 100 + 1000 * vx)
     sweep_vtest = (vx, 2000 - 1000 * vx)
-    params = mp.pole_table(load_log(LEVELS, [1000 + k for k in range(13)]), sweep_vin, sweep_vtest)
+    params = mp.pole_table(load_log(LEVELS, [1000 + k for k in range(13)],
+                                    [900 + k for k in range(13)]), sweep_vin, sweep_vtest)
     assert params["pole_v_4"] == pytest.approx(0.78)
     assert params["ron_vin_ohm_4"] == pytest.approx(880.0)
     assert params["ron_vtest_ohm_4"] == pytest.approx(1220.0)
-    assert params["cvx_ff_13"] == 1012
+    assert params["cvx_rise_ff_13"] == 1012
+    assert params["cvx_fall_ff_13"] == 912
 
 
 def test_pole_sweep_short_of_the_levels_fails():
@@ -170,11 +174,22 @@ def test_pole_sweep_short_of_the_levels_fails():
         mp.pole_table(load_log(LEVELS, [1000] * 13), (vx, vx * 0 + 500), (vx, vx * 0 + 500))
 
 
-def test_pole_with_negative_load_fails():
+@pytest.mark.parametrize("direction", ["rising", "falling"])
+def test_pole_with_negative_load_fails(direction):
     vx = np.linspace(0.6, 1.2, 61)
     loads = [1000] * 12 + [-5]
-    with pytest.raises(ModelError, match="cvx_ff_13"):
-        mp.pole_table(load_log(LEVELS, loads), (vx, vx * 0 + 500), (vx, vx * 0 + 500))
+    log = load_log(LEVELS, loads, [1000] * 13) if direction == "rising" else \
+        load_log(LEVELS, [1000] * 13, loads)
+    with pytest.raises(ModelError, match=f"{direction} load"):
+        mp.pole_table(log, (vx, vx * 0 + 500), (vx, vx * 0 + 500))
+
+
+def test_load_log_without_the_falling_ramp_fails():
+    vx = np.linspace(0.6, 1.2, 61)
+    log = "".join(line + "\n" for line in load_log(LEVELS, [1000] * 13).split("\n")
+                  if not line.startswith("load_fall_ff_5 "))
+    with pytest.raises(ModelError, match="load_fall_ff_5"):
+        mp.pole_table(log, (vx, vx * 0 + 500), (vx, vx * 0 + 500))
 
 
 def test_sweep_file_read_and_garbled_one_fails(tmp_path):
@@ -255,29 +270,115 @@ def test_missing_or_negative_preamp_pole_fails(text):
         mp.preamp_tau_from_log(text)
 
 
+def crossings(rise=-0.40, fall=-0.44, steep_rise=-0.34, steep_fall=-0.38):
+    return {"rise": rise, "fall": fall, "steep_rise": steep_rise, "steep_fall": steep_fall}
+
+
+def crossing_log(values):
+    names = {"rise": "crossing_rise_ns", "fall": "crossing_fall_ns",
+             "steep_rise": "crossing_steep_rise_ns", "steep_fall": "crossing_steep_fall_ns"}
+    return "".join(f"{names[key]} = {value}\n" for key, value in values.items())
+
+
+@pytest.mark.parametrize("tau, slope", [(0.5, 15.0), (0.6, 57.8), (0.3, 5.0)])
+def test_linear_preamplifier_lags_a_ramp_as_its_pole_does(tau, slope):
+    # With L far beyond the ramp, y = x - s tau (1 - exp(-t / tau)) from the ramp's start, so y
+    # crosses zero delta after x with delta = tau (1 - exp(-(span / s + delta) / tau)).
+    delta = tau
+    for _ in range(50):
+        delta = tau * (1 - math.exp(-(60.0 / slope + delta) / tau))
+    assert mp.limited_lag(tau, 1e5, slope) == pytest.approx(delta, abs=2e-3)
+
+
+def test_limited_preamplifier_lags_a_steep_ramp_less():
+    linear = mp.limited_lag(0.6, 1e5, 57.8)
+    limited = mp.limited_lag(0.6, 40.0, 57.8)
+    assert limited < linear - 0.02
+    assert mp.limited_lag(0.6, 40.0, 15.0) == pytest.approx(0.6, abs=0.03)
+
+
 def test_aperture_is_the_mean_crossing_less_the_ramp_lag():
-    # The rising ramp flips 0.40 ns before the edge and the falling one 0.44 ns before it, while
-    # a 0.6 ns pole lags a ramp by 0.6 ns: 0.20 and 0.16 ns after the edge.
-    params = mp.aperture_from_log("crossing_rise_ns = -0.40\ncrossing_fall_ns = -0.44\n", 0.6)
-    assert params["aperture_rise_ns"] == pytest.approx(0.20)
-    assert params["aperture_fall_ns"] == pytest.approx(0.16)
-    assert params["aperture_ns"] == pytest.approx(0.18)
+    # The gentle rising ramp flips 0.40 ns before the edge and the falling one 0.44 ns before it,
+    # and the model's preamplifier lags that ramp by delta: 0.20 and 0.16 ns after the edge when
+    # delta is 0.6 ns.
+    delta = mp.limited_lag(0.6, 40.0, mp.GENTLE_SLOPE_MV_NS)
+    params = mp.aperture_from_log(crossing_log(crossings()), 0.6, 40.0)
+    assert params["aperture_rise_ns"] == pytest.approx(-0.40 + delta)
+    assert params["aperture_fall_ns"] == pytest.approx(-0.44 + delta)
+    assert params["aperture_ns"] == pytest.approx(-0.42 + delta)
+
+
+def test_steep_ramp_departure_from_the_model():
+    # A steep crossing that the model predicts exactly reads 0 ps; 30 ps later reads +30 ps.
+    gentle = mp.limited_lag(0.6, 40.0, mp.GENTLE_SLOPE_MV_NS)
+    steep = mp.limited_lag(0.6, 40.0, mp.STEEP_SLOPE_MV_NS)
+    predicted = -0.42 + gentle - steep
+    exact = mp.aperture(crossings(steep_rise=predicted - 0.01, steep_fall=predicted + 0.01),
+                        0.6, 40.0)
+    late = mp.aperture(crossings(steep_rise=predicted + 0.03, steep_fall=predicted + 0.03),
+                       0.6, 40.0)
+    assert exact["aperture_steep_error_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert late["aperture_steep_error_ps"] == pytest.approx(30.0, abs=1e-6)
 
 
 def test_aperture_before_the_clock_edge_fails():
     with pytest.raises(ModelError, match="before the clock edge"):
-        mp.aperture(-0.70, -0.66, 0.6)
+        mp.aperture(crossings(rise=-0.70, fall=-0.66), 0.6, 40.0)
 
 
-@pytest.mark.parametrize("rise, fall", [(-2.9999, -0.4), (-0.4, 1.9995)])
-def test_crossing_at_the_end_of_its_search_fails(rise, fall):
+@pytest.mark.parametrize("changes", [{"rise": -2.9999}, {"fall": 1.9995},
+                                     {"steep_fall": -1.4999}])
+def test_crossing_at_the_end_of_its_search_fails(changes):
     with pytest.raises(ModelError, match="end of its search"):
-        mp.aperture(rise, fall, 0.6)
+        mp.aperture(dict(crossings(), **changes), 0.6, 40.0)
 
 
-def test_aperture_log_without_the_falling_ramp_fails():
-    with pytest.raises(ModelError, match="crossing_fall_ns"):
-        mp.aperture_from_log("crossing_rise_ns = -0.40\n", 0.6)
+def test_aperture_without_the_steep_ramps():
+    values = crossings()
+    del values["steep_rise"], values["steep_fall"]
+    params = mp.aperture_from_log(crossing_log(values), 0.6, 40.0, steep=False)
+    assert params["aperture_ns"] == pytest.approx(
+        mp.aperture(crossings(), 0.6, 40.0)["aperture_ns"])
+    assert "aperture_steep_error_ps" not in params
+
+
+def test_aperture_deck_without_the_steep_ramps():
+    assert "\nforeach run 1 2\n" in mp.aperture_deck(steep=False)
+    assert "\nforeach run 1 2 3 4\n" in mp.aperture_deck()
+
+
+@pytest.mark.parametrize("drop", ["fall", "steep_rise"])
+def test_aperture_log_without_a_ramp_fails(drop):
+    values = crossings()
+    values.pop(drop)
+    with pytest.raises(ModelError, match=f"crossing_{drop}_ns"):
+        mp.aperture_from_log(crossing_log(values), 0.6, 40.0)
+
+
+def transfer_record(tmp_path, gain=8.0, limit=0.04, points=121, reach=0.15):
+    overdrive = np.linspace(-reach, reach, points)
+    output = gain * limit * np.tanh(overdrive / limit)
+    path = tmp_path / "preamp_transfer.txt"
+    np.savetxt(path, np.column_stack([overdrive + 0.9, overdrive, output]), header="columns",
+               comments="")
+    return path
+
+
+def test_preamp_limit_from_a_tanh_transfer(tmp_path):
+    params = mp.preamp_limit_from_record(transfer_record(tmp_path))
+    assert params["preamp_dc_gain"] == pytest.approx(8.0, rel=2e-3)
+    assert params["preamp_limit_mv"] == pytest.approx(40.0 * math.tanh(3.75), rel=3e-3)
+
+
+@pytest.mark.parametrize("record", [{"reach": 0.05}, {"gain": -8.0}, {"points": 5}])
+def test_short_or_inverted_transfer_fails(tmp_path, record):
+    with pytest.raises(ModelError):
+        mp.preamp_limit_from_record(transfer_record(tmp_path, **record))
+
+
+def test_missing_transfer_fails(tmp_path):
+    with pytest.raises(ModelError):
+        mp.preamp_limit_from_record(tmp_path / "preamp_transfer.txt")
 
 
 def test_aperture_deck_searches_the_bench_window():
@@ -332,8 +433,10 @@ def test_tap_drag_record_of_fewer_taps_fails(tmp_path):
 
 
 def test_vx_load_interpolated_on_the_pole_table():
+    # the mean of both directions: 1500, 1700 and 1300 fF
     params = {"pole_v_1": 0.7, "pole_v_2": 0.9, "pole_v_3": 1.1,
-              "cvx_ff_1": 1500.0, "cvx_ff_2": 1700.0, "cvx_ff_3": 1300.0}
+              "cvx_rise_ff_1": 1600.0, "cvx_rise_ff_2": 1800.0, "cvx_rise_ff_3": 1400.0,
+              "cvx_fall_ff_1": 1400.0, "cvx_fall_ff_2": 1600.0, "cvx_fall_ff_3": 1200.0}
     assert mp.load_at(params, 0.8) == pytest.approx(1600.0)
     assert mp.load_at(params, 1.0) == pytest.approx(1500.0)
 
@@ -375,16 +478,17 @@ def test_writing_a_missing_figure_fails(tmp_path):
 
 def model_params(**changes):
     """Ideal thresholds, no noise, a flat pole of (100 + 900) Ohm x 1 pF = 1 ns on VIN and a
-    preamplifier pole of 0.5 ns."""
+    preamplifier pole of 0.5 ns, linear over any input."""
     params = {f"threshold_{k}": level for k, level in enumerate(IDEAL, start=1)}
-    params.update(t0_ns=1.0, tau_ns=0.08, v1_mv=8.0, setup_ns=0.35, noise_mv=0.0,
+    params.update(t0_ns=1.0, tau_ns=0.08, v1_mv=8.0, setup_ns=0.35, noise_mv=0.0, dynamics=1,
                   rsource_vin_ohm=100.0, rsource_vtest_ohm=50.0, preamp_tau_ns=0.5,
-                  aperture_ns=0.2)
+                  aperture_ns=0.2, preamp_limit_mv=1e6)
     params.update({f"tap_drag_{direction}_ns_{k}": 0.0 for k in range(1, 16)
                    for direction in ("rise", "fall")}, tap_drag_tau_ns=0.6)
     for k, level in enumerate((0.6, 0.9, 1.2), start=1):
         params.update({f"pole_v_{k}": level, f"ron_vin_ohm_{k}": 900.0,
-                       f"ron_vtest_ohm_{k}": 950.0, f"cvx_ff_{k}": 1000.0})
+                       f"ron_vtest_ohm_{k}": 950.0, f"cvx_rise_ff_{k}": 1000.0,
+                       f"cvx_fall_ff_{k}": 1000.0})
     params.update(changes)
     return params
 
@@ -421,6 +525,21 @@ def test_model_pole_follows_its_table(tmp_path):
 
 
 @needs_icarus
+@pytest.mark.parametrize("falling", [False, True])
+def test_model_pole_takes_the_load_of_its_direction(tmp_path, falling):
+    # Rising 1 pF and falling 0.5 pF: (100 + 900) Ohm gives 1 ns up and 0.5 ns down.
+    params = model_params(**{f"cvx_fall_ff_{k}": 500.0 for k in (1, 2, 3)})
+    plusargs = ["+falling"] if falling else []
+    path = tmp_path / "model.params"
+    mp.write_parameters(params, path)
+    output = mp.run_model(LEVELS_BENCH, tmp_path, path, 1, ["+levels=0", *plusargs])
+    vx = float(dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+               ["vx_after_2ns"])
+    expected = 0.8 + 0.2 * math.exp(-4.0) if falling else 1.0 - 0.2 * math.exp(-2.0)
+    assert vx == pytest.approx(expected, abs=2e-5)
+
+
+@needs_icarus
 @pytest.mark.parametrize("preamp_tau_ns", [0.5, 1.0])
 def test_preamplifier_state_follows_vx_through_its_own_pole(tmp_path, preamp_tau_ns):
     # VX steps 0.2 V through 1 ns and P through preamp_tau_ns more, so 2 ns later
@@ -433,24 +552,38 @@ def test_preamplifier_state_follows_vx_through_its_own_pole(tmp_path, preamp_tau
     else:
         expected = 1.0 - 0.2 * (tau * math.exp(-t / tau) - preamp_tau_ns
                                 * math.exp(-t / preamp_tau_ns)) / (tau - preamp_tau_ns)
-    assert run_levels.preamp == pytest.approx(expected, abs=2e-5)
+    # each y_k takes its drive as linear over a step of at most 10 mV of VX
+    assert run_levels.preamp == pytest.approx(expected, abs=1e-4)
 
 
 @needs_icarus
-def test_lagged_slope_follows_the_preamplifier_through_its_own_lag(tmp_path):
-    # P's slope after the step is 0.4 (exp(-t) - exp(-t / 0.5)) V/ns, and each term reaches D
-    # through 0.6 ns as c tau / (tau - 0.6) (exp(-t / tau) - exp(-t / 0.6)).
+def test_lagged_slope_follows_vx_through_its_own_lag(tmp_path):
+    # VX's slope after the step is 0.2 exp(-t) V/ns, which reaches D through 0.6 ns as
+    # c tau / (tau - 0.6) (exp(-t / tau) - exp(-t / 0.6)).
     run_levels(tmp_path, model_params(tap_drag_tau_ns=0.6), [])
+    expected = 0.2 / (1.0 - 0.6) * (math.exp(-2.0) - math.exp(-2.0 / 0.6))
+    assert run_levels.slope == pytest.approx(expected, abs=2e-5)
 
-    def term(c, tau, t=2.0):
-        return c * tau / (tau - 0.6) * (math.exp(-t / tau) - math.exp(-t / 0.6))
 
-    assert run_levels.slope == pytest.approx(term(0.4, 1.0) + term(-0.4, 0.5), abs=2e-5)
+@needs_icarus
+def test_limited_preamplifier_follows_its_equation(tmp_path):
+    # Comparator 8 (0.8875 V) with L = 40 mV: VX steps from 0.8 to 1.0 V through 1 ns, and
+    # y' = (L tanh((VX - T8) / L) - y) / 0.5 ns is integrated here on a 0.1 ps grid.
+    run_levels(tmp_path, model_params(preamp_limit_mv=40.0), [])
+    step, limit, threshold = 1e-4, 0.04, IDEAL[7]
+    time = np.arange(0.0, 2.0 + step / 2, step)
+    drive = limit * np.tanh((1.0 - 0.2 * np.exp(-time) - threshold) / limit)
+    output = limit * math.tanh((0.8 - threshold) / limit)
+    for index in range(1, len(time)):
+        output += (drive[index] - output) * step / 0.5
+    assert run_levels.preamp - threshold == pytest.approx(output, abs=2e-4)
+    assert abs(run_levels.preamp - threshold) < limit
 
 
 @needs_icarus
 @pytest.mark.parametrize("changes", [{"preamp_tau_ns": 0.0}, {"aperture_ns": -0.1},
-                                     {"aperture_ns": 1.0}, {"tap_drag_tau_ns": 0.0}])
+                                     {"aperture_ns": 1.0}, {"tap_drag_tau_ns": 0.0},
+                                     {"preamp_limit_mv": 0.0}, {"dynamics": 2}])
 def test_model_with_aperture_or_preamp_pole_out_of_range_fails(tmp_path, changes):
     path = tmp_path / "model.params"
     mp.write_parameters(model_params(**changes), path)
@@ -460,8 +593,9 @@ def test_model_with_aperture_or_preamp_pole_out_of_range_fails(tmp_path, changes
 
 
 @needs_icarus
-@pytest.mark.parametrize("drop, extra", [("threshold_7", ""), ("cvx_ff_2", ""),
+@pytest.mark.parametrize("drop, extra", [("threshold_7", ""), ("cvx_fall_ff_2", ""),
                                          ("preamp_tau_ns", ""), ("aperture_ns", ""),
+                                         ("preamp_limit_mv", ""), ("dynamics", ""),
                                          ("tap_drag_tau_ns", ""), ("tap_drag_fall_ns_9", ""),
                                          (None, "slope = 0.1 mV\n")])
 def test_model_with_missing_or_garbled_parameter_fails(tmp_path, drop, extra):

@@ -49,11 +49,6 @@ def pcell_slots(w):
     return max(1, math.floor((w + 0.1) / SLOT_PITCH + 1e-9))
 
 
-def num_con_row(w):
-    """Contacts across one head in the model file's mismatch term."""
-    return max(math.floor(0.5 + (w - 0.33) / 0.36), 1)
-
-
 def boxes(polygons):
     return [tuple(value for corner in polygon.bounding_box() for value in corner)
             for polygon in polygons]
@@ -217,7 +212,7 @@ def test_bodies_are_kit_devices(name):
     bodies, _ = load(name)
     for width in sorted({body.w for body in bodies}):
         drawn = sorted({slots for body in bodies if body.w == width for slots in body.slots})
-        print(f"{name}: w {width}, {drawn} slots a head drawn, num_con_row {num_con_row(width)}")
+        print(f"{name}: w {width}, {drawn} slots a head drawn, generator row {pcell_slots(width)}")
     found = problems(bodies)
     assert not found, "\n".join(found)
 

@@ -7,10 +7,11 @@ UNAWIN aperture: slice decision against a VX ramp through its trip point
 * apart (vx_load.sp, tap_drag.sp), so both stay out here.
 *
 * An AC run at the trip point, with CLK low, gives the preamplifier's own pole with its latch
-* load. A ramp then crosses the trip point at the time crossing, which is bisected against the
-* decision at the second clock edge, rising from VREFB and then falling from VREFT. Each is printed
-* as the crossing less CLK's edge at half its swing, and the bench turns both into the aperture
-* delay.
+* load, and a DC sweep of VX about it the preamplifier's limiting. A ramp then crosses the trip
+* point at the time crossing, which is bisected against the decision at the second clock edge,
+* rising from VREFB and then falling from VREFT. Each is printed as the crossing less CLK's edge at
+* half its swing, and the bench turns the gentle ramp's pair into the aperture delay. The steep
+* ramp's pair checks that the model's limited preamplifier gives the same aperture there.
 
 .include analog/unawin_slice.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -22,9 +23,9 @@ UNAWIN aperture: slice decision against a VX ramp through its trip point
 
 * The preamplifier is linear only within some 40 mV of its trip point, so on a steep ramp less of
 * its pole's memory lies in that range and the slice lags less: the crossing comes 41 ps earlier
-* at 60 mV/ns (the sine's steepest slope near fs/2) than at 15 mV/ns, at tt_027C_1v80. The
-* preamplifier pole is a small-signal figure, so the aperture delay is taken on a gentle ramp,
-* which runs from span below the trip point to span above it, or back.
+* at 60 mV/ns than at 15 mV/ns, at tt_027C_1v80. The aperture delay is taken on the gentle ramp,
+* and the steep one is the dynamic bench's record near fs/2 at its steepest. Each ramp runs from
+* span below the trip point to span above it, or back.
 .param slope     = 15e6
 .param span      = 60m
 
@@ -78,7 +79,8 @@ Xcap_hi   clk_n q_hi 0 0 dvdd dvdd cap_q_hi sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(clk) v(q) v(avdd) v(tap) v(xslice.outp) v(xslice.outn)
+set wr_singlescale
+save v(clk) v(q) v(avdd) v(tap) v(vx) v(xslice.outp) v(xslice.outn)
 
 * ---- trip point --------------------------------------------------------------------------------
 * nine halvings leave the trip within 0.08 mV and the crossing within 5 ps
@@ -107,12 +109,34 @@ meas tran clock_edge when v(clk)=$&half rise=2
 let trip_v = v(tap)[0] + trip
 set trip_v = "$&trip_v"
 set clock_edge = "$&clock_edge"
+let sweep_low = trip_v - 0.15
+let sweep_high = trip_v + 0.15
+set sweep_low = "$&sweep_low"
+set sweep_high = "$&sweep_high"
+destroy all
+
+* ---- preamplifier transfer about the trip point, CLK low ---------------------------------------
+dc Vvx $sweep_low $sweep_high 2.5m
+wrdata preamp_transfer.txt v(vx)-v(tap) v(xslice.outp)-v(xslice.outn)
 destroy all
 
 * ---- crossing against the edge, rising from VREFB then falling from VREFT ----------------------
 * Q at the end of the probe is high when VX was above the trip point at the instant sampled, so
-* an early rising ramp or a late falling one reads high.
-foreach direction -1 1
+* an early rising ramp or a late falling one reads high. The gentle ramp runs first, then the
+* steep one.
+foreach run 1 2 3 4
+  if $run < 3
+    alterparam slope = 15e6
+  else
+    alterparam slope = 57.8e6
+  end
+  set direction = 1
+  if $run = 1
+    set direction = -1
+  end
+  if $run = 3
+    set direction = -1
+  end
   alterparam history = $direction
   let low = $clock_edge - 1.5e-9
   let high = $clock_edge + 1e-9
@@ -137,10 +161,17 @@ foreach direction -1 1
     let step = step + 1
   end
   let offset_ns = ((low + high) / 2 - $clock_edge) * 1e9
-  if $direction < 0
+  if $run = 1
     echo "crossing_rise_ns = $&offset_ns"
-  else
+  end
+  if $run = 2
     echo "crossing_fall_ns = $&offset_ns"
+  end
+  if $run = 3
+    echo "crossing_steep_rise_ns = $&offset_ns"
+  end
+  if $run = 4
+    echo "crossing_steep_fall_ns = $&offset_ns"
   end
 end
 

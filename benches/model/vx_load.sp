@@ -6,9 +6,10 @@ UNAWIN VX load against VX
 * from unawin_adc), so VX carries the mux, the fifteen slices on the real ladder and the 40 fF
 * wire. CLK is held low, the latches' state between decisions.
 *
-* VIN ramps through the window and C = I(VIN) / (dV(VX)/dt), the load that the sine meets with
-* the preamplifiers' Miller gain. One transient serves, because every DC or AC point of this
-* circuit falls back to gmin stepping (about 1.5 s each at ss_n40C_1v62).
+* VIN ramps up through the window and back down, and C = I(VIN) / (dV(VX)/dt), the load that the
+* sine meets with the preamplifiers' Miller gain, once for a rising VX and once for a falling one.
+* One transient serves, because every DC or AC point of this circuit falls back to gmin stepping
+* (about 1.5 s each at ss_n40C_1v62).
 
 .include analog/unawin_slice.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -27,10 +28,13 @@ Vtest     test_src    0  0
 Xtest1    test_src 0 0 dvdd dvdd test_b sky130_fd_sc_hd__inv_2
 Xtest2    test_b   0 0 dvdd dvdd test   sky130_fd_sc_hd__inv_2
 
-* ---- VIN ramp through the harness source resistance --------------------------------------------
-* 10 mV/ns, the steepest slope of the fs/10 sine. A ramp three times slower read up to 10 % less
-* load at the top of the window (ss_n40C_1v62), where the steered preamplifiers settle slowly.
-Vvin      vin_src     0  pwl(0 0.62 5n 0.62 61n 1.18)
+* ---- VIN ramps through the harness source resistance -------------------------------------------
+* 57.8 mV/ns, the dynamic bench's record near fs/2 at its steepest, where the delay matters. The
+* load that a falling VX meets is up to a fifth under the rising one at the top of the window
+* (ss_n40C_1v62), because the tails that follow VX down leave the input devices' gates, so each
+* direction has its own table. Ramps at 10 mV/ns read up to 2 % more rising and 8 % more falling
+* mid-window.
+Vvin      vin_src     0  pwl(0 0.62 5n 0.62 14.689n 1.18 24.689n 1.18 34.378n 0.62)
 Vvtest    vtest_src   0  0.9
 Rvin      vin_src     vin    {rsource_vin}
 Rvtest    vtest_src   vtest  {rsource_vtest}
@@ -42,16 +46,19 @@ Xadc vin vtest test vreft vrefb ibias clk
 .control
 set num_threads=1
 save v(vx) i(vvin)
-tran 1n 61n
+tran 200p 36n
 let load_ff = -i(vvin) / deriv(v(vx)) * 1e15
 set count = 0
 foreach level 0.66 0.70 0.74 0.78 0.82 0.86 0.90 0.94 0.98 1.02 1.06 1.10 1.14
   let next = $count + 1
   set count = $&next
-  meas tran at_level when v(vx)=$level rise=1
-  meas tran load_at find load_ff at=$&at_level
+  meas tran at_rise when v(vx)=$level rise=1
+  meas tran load_rise find load_ff at=$&at_rise
+  meas tran at_fall when v(vx)=$level fall=1
+  meas tran load_fall find load_ff at=$&at_fall
   echo "load_v_$count = $level"
-  echo "load_ff_$count = $&load_at"
+  echo "load_rise_ff_$count = $&load_rise"
+  echo "load_fall_ff_$count = $&load_fall"
 end
 .endc
 .end

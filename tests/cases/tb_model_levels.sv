@@ -2,8 +2,8 @@
 // tb_model_levels.sv         model codes at DC levels and VX after a step
 // ------------------------------------------------------------------------------------------------
 // Holds VIN at each +level_K (K = 1 .. +levels) for twenty cycles and prints the code, then
-// steps VIN from 0.8 V to 1.0 V 2 ns before a rising edge and prints VX, the preamplifier state
-// and the taps' lagged slope at that edge.
+// steps VIN from 0.8 V to 1.0 V (or back with +falling) 2 ns before a rising edge and prints VX, the state of comparator
+// 8's preamplifier referred to VX (y_8 plus its threshold) and the lagged slope at that edge.
 
 `timescale 1ns / 1ps
 
@@ -42,13 +42,13 @@ module tb_model_levels;
       #1 $display("code_%0d = %0d", k, code);
     end
 
-    // step
-    @(negedge clk) vin = 0.8;
+    // step, down from 1.0 V with +falling
+    @(negedge clk) vin = $test$plusargs("falling") ? 1.0 : 0.8;
     repeat (10) @(posedge clk);
-    #(PERIOD - 2.0) vin = 1.0;
+    #(PERIOD - 2.0) vin = $test$plusargs("falling") ? 0.8 : 1.0;
     @(posedge clk);
     #0.01 $display("vx_after_2ns = %.6f", adc.vx);
-    $display("preamp_after_2ns = %.6f", adc.preamp);
+    $display("preamp_after_2ns = %.6f", adc.out[8] + adc.threshold[8]);
     $display("slope_after_2ns = %.6f", adc.lagged_slope);
     $finish;
   end
