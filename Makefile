@@ -12,7 +12,7 @@ SETUP   := build/setup.stamp
 GDS     := build/gds/unawin_core.gds
 
 .DELETE_ON_ERROR:
-.PHONY: all setup cosim layout layout-plot logic flow ramp model model-draws thresholds dynamic latch-energy tables plots pytest signoff test clean
+.PHONY: all setup cosim layout layout-plot logic flow ramp model model-draws thresholds dynamic latch-energy tables plots pytest signoff test cpu-table clean
 
 all: setup cosim layout
 
@@ -97,6 +97,10 @@ signoff: setup cosim layout
 	echo "==== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# each bench's CPU, summed from the cpu_s of every run that the last make test left
+cpu-table:
+	$(PYTHON) benches/cpu_table.py $(patsubst signoff/%.toml,build/signoff/%,$(RUNS))
 
 clean:
 	rm -rf build

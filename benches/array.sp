@@ -11,6 +11,11 @@ UNAWIN array: fifteen slice thresholds on the real ladder
 
 .option klu
 
+* Every operating point of the array converges only through gmin stepping, so noopiter skips the
+* direct attempt. Each probe decides VREFB before its own decision, so the latches' state at the
+* operating point leaves no trace in a threshold.
+.option noopiter
+
 * ---- supplies, references and bias -------------------------------------------------------------
 Vavdd     avdd        0  {vdd}
 Vdvdd     dvdd        0  {dvdd}
@@ -164,42 +169,62 @@ let vreft_pin = {$dc}.v(vreft)
 destroy $dc
 
 * ---- bisection of all fifteen ------------------------------------------------------------------
-let low = unitvec(15) * -0.02
-let high = unitvec(15) * 0.02
+* search_steps halvings of +-20 mV. The search starts on +-10 mV, one halving in, and runs again
+* on +-20 mV only when a slice ends at the edge of +-10 mV, so every threshold is the same as
+* from +-20 mV with one probe fewer.
+let low = unitvec(15) * -0.01
+let high = unitvec(15) * 0.01
+let steps = $search_steps - 1
 let faults = 0
-let step = 0
-while step < $search_steps
-  let middle = (low + high) / 2
-  let k = 1
-  while k <= 15
-    let delta = middle[k - 1]
-    alterparam d$&k = $&delta
-    let k = k + 1
-  end
-  reset
-  tran 50p $probe_stop
-  set probe = $curplot
-  setplot const
-  let half = {$probe}.v(avdd)[0] / 2
-  let last = length({$probe}.v(avdd)) - 1
-  let k = 1
-  while k <= 15
-    let q_end = {$probe}.v(q$&k)[last]
-    let mask = unitvec(15) * 0
-    let mask[k - 1] = 1
-    if abs(q_end - half) < 0.3 * half
-      echo "Error: array: slice $&k unresolved at the end of the probe"
-      let faults = faults + 1
+let pass = 1
+while pass < 3
+  let step = 0
+  while step < steps
+    let middle = (low + high) / 2
+    let k = 1
+    while k <= 15
+      let delta = middle[k - 1]
+      alterparam d$&k = $&delta
+      let k = k + 1
     end
-    if q_end > half
-      let high = high - mask * (high - middle)
+    reset
+    tran 50p $probe_stop
+    set probe = $curplot
+    setplot const
+    let half = {$probe}.v(avdd)[0] / 2
+    let last = length({$probe}.v(avdd)) - 1
+    let k = 1
+    while k <= 15
+      let q_end = {$probe}.v(q$&k)[last]
+      let mask = unitvec(15) * 0
+      let mask[k - 1] = 1
+      if abs(q_end - half) < 0.3 * half
+        echo "Error: array: slice $&k unresolved at the end of the probe"
+        let faults = faults + 1
+      end
+      if q_end > half
+        let high = high - mask * (high - middle)
+      else
+        let low = low - mask * (low - middle)
+      end
+      let k = k + 1
+    end
+    destroy $probe
+    let step = step + 1
+  end
+
+  * inside +-10 mV, or on +-20 mV already
+  let pass = pass + 1
+  if pass = 2
+    if vecmin(low) > -0.01 & vecmax(high) < 0.01
+      let pass = 3
     else
-      let low = low - mask * (low - middle)
+      echo "array: a slice is at the edge of 10 mV, so the search runs on 20 mV"
+      let low = unitvec(15) * -0.02
+      let high = unitvec(15) * 0.02
+      let steps = $search_steps
     end
-    let k = k + 1
   end
-  destroy $probe
-  let step = step + 1
 end
 
 * ---- thresholds --------------------------------------------------------------------------------
@@ -218,5 +243,6 @@ end
 echo "vrefb_pin = $&vrefb_pin"
 echo "vreft_pin = $&vreft_pin"
 echo "search_faults = $&faults"
+.include benches/cpu.inc
 .endc
 .end

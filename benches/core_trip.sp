@@ -163,5 +163,6 @@ echo "search_faults = $&faults"
 if faults > 0
   echo "Error: core_trip: $&faults search faults"
 end
+.include benches/cpu.inc
 .endc
 .end

@@ -60,5 +60,6 @@ echo "tdec_rise_ns = $rise_ns"
 echo "tdec_fall_ns = $fall_ns"
 echo "tdec_ns = $&tdec"
 echo "trip_v = $&trip_v"
+.include benches/cpu.inc
 .endc
 .end

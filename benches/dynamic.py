@@ -207,7 +207,6 @@ def measure(folder, header, netlist, seed):
 def main():
     folder, header, netlist, seed = model_parameters.signoff_environment("dynamic", NOMINAL_SEED)
 
-    start_cpu = model_parameters.cpu_seconds()
     start_wall = time.monotonic()
     try:
         model, converter, delay, params = measure(folder, header, netlist, seed)
@@ -242,7 +241,7 @@ def main():
     for name in ("preamp_tau_ns", "preamp_limit_mv", "aperture_ns", "aperture_rise_ns",
                  "aperture_fall_ns", "tap_drag_tau_ns", "tap_drag_rise_ns_8", "tap_drag_fall_ns_8"):
         print(f"{name} = {params[name]:.4f}")
-    print(f"cpu_s = {model_parameters.cpu_seconds() - start_cpu:.1f}")
+    print(f"cpu_s = {model_parameters.cpu_seconds():.1f}")
     print(f"wall_s = {time.monotonic() - start_wall:.1f}")
     return 0
 

@@ -37,5 +37,6 @@ wrdata ladder_taps.txt v(vrefb) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) 
 + v(t11) v(t12) v(t13) v(t14) v(t15) v(vreft)
 let ladder = -i(vreft) * 1e6
 echo "ladder_ua = $&ladder"
+.include benches/cpu.inc
 .endc
 .end

@@ -59,5 +59,6 @@ let toggle_span_ns = abs(q_rise5 - q_fall5) * 1e9
 let latch_energy_pj = -ilatch * vlatch * 10n * 1e12
 echo "latch_energy_pj = $&latch_energy_pj"
 echo "toggle_span_ns = $&toggle_span_ns"
+.include benches/cpu.inc
 .endc
 .end

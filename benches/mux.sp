@@ -54,6 +54,11 @@ Xpre15    vx  t15  outp15 outn15 nbias avdd 0  unawin_preamp
 * ---- Ron test current, zero outside the DC sweeps ------------------------------------------------
 Iprobe    vx  0  dc 0 ac 0
 
+* Every operating point of this circuit, and every point of a DC sweep, converges only through
+* gmin stepping, so the direct attempts are cut short: noopiter skips the operating point's, and
+* a sweep point has 10 iterations before it steps. The solutions are the same.
+.option noopiter itl2=10
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -205,5 +210,6 @@ echo "vx_load_max_pf = $vx_load_max"
 echo "delay_vin_ns = $delay_vin"
 echo "delay_vtest_ns = $delay_vtest"
 echo "delay_ns = $&delay"
+.include benches/cpu.inc
 .endc
 .end

@@ -21,5 +21,6 @@ set probe_stop = 14.5n
 * ---- figures -----------------------------------------------------------------------------------
 let offset_mv = trip * 1000
 echo "offset_mv = $&offset_mv"
+.include benches/cpu.inc
 .endc
 .end

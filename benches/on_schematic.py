@@ -15,6 +15,7 @@ this because it reads device operating points (vdsat), which the extracted netli
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -50,6 +51,11 @@ def deck_text(deck, header, netlist, root=ROOT, schematics=SCHEMATICS):
     body = []
     for line in lines[1:]:
         if line.strip().lower() == ".end":
+            continue
+        # ngspice reads the includes itself, so $ROOT there is an ngspice variable, as signoff's
+        # own runs write the root in its place
+        if line.strip().lower() == ".control":
+            body += [line, f"setcs ROOT = '{root}'"]
             continue
         match = INCLUDE.match(line.strip())
         if match:
@@ -127,7 +133,15 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.2f}")
     return 0
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

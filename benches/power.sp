@@ -26,5 +26,6 @@ meas tran iavdd avg i(vavdd) from=62n to=262n
 meas tran vsupply avg v(avdd) from=62n to=262n
 let avdd_mw = -iavdd * vsupply * 1e3
 echo "avdd_mw = $&avdd_mw"
+.include benches/cpu.inc
 .endc
 .end

@@ -144,5 +144,6 @@ echo "cin_vx0p8_ff = $cin[2]"
 echo "cin_vx0p9_ff = $cin[3]"
 echo "cin_vx1p0_ff = $cin[4]"
 echo "cin_vx1p1_ff = $cin[5]"
+.include benches/cpu.inc
 .endc
 .end

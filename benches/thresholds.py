@@ -319,6 +319,7 @@ def main():
         print(f"error_{k}_lsb = {error:.4f}")
     print(f"lsb_mv = {1e3 * (vreft - vrefb) / CODES:.4f}")
     print(f"model_beyond_range = {len(beyond)}")
+    print(f"cpu_s = {model_parameters.cpu_seconds():.1f}")
     return 0
 
 

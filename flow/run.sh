@@ -41,3 +41,8 @@ for corner in slow fast; do
 done
 
 python3 "$root/flow/figures.py" "$work" "$route_metrics"
+
+# CPU of this script and its children, as bash's times gives it
+times > "$work/times.txt"
+awk '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } }
+     END { printf "cpu_s = %.2f\n", total }' "$work/times.txt"

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 
 import os
+import re
 import stat
 
 import pytest
@@ -104,6 +105,17 @@ def test_deck_puts_schematics_ahead_of_the_netlist(tmp_path, monkeypatch):
     assert text.count(".end\n") == 1 and text.endswith(".end\n")
 
 
+def test_deck_gives_ngspice_the_root_in_its_control(tmp_path):
+    deck = tmp_path / "power.sp"
+    deck.write_text("UNAWIN power: title\nVx a 0 1\n.control\nop\n"
+                    ".include benches/cpu.inc\n.endc\n.end\n")
+    lines = deck_text(deck, "/run/header.spice", "/run/cells.spice", root=tmp_path).split("\n")
+
+    start = lines.index(".control")
+    assert lines[start + 1] == f"setcs ROOT = '{tmp_path}'"
+    assert lines[start + 3] == f'.include "{tmp_path}/benches/cpu.inc"'
+
+
 def test_deck_with_unset_variable_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(BenchError, match="unset variable"):
@@ -134,7 +146,9 @@ def run_main(tmp_path, monkeypatch, output, code, error=""):
 
 def test_command_prints_the_figure(tmp_path, monkeypatch, capsys):
     assert run_main(tmp_path, monkeypatch, LOG_TAIL + "offset_mv = -2.5\n", 0) == 0
-    assert capsys.readouterr().out.strip() == "offset_mv = -2.5"
+    lines = capsys.readouterr().out.strip().split("\n")
+    assert lines[0] == "offset_mv = -2.5"
+    assert re.fullmatch(r"cpu_s = \d+\.\d\d", lines[1]) and len(lines) == 2
     assert (tmp_path / "offset_schematic.sp").exists()
     assert (tmp_path / "offset_schematic.log").exists()
 
@@ -166,7 +180,7 @@ def test_error_on_stderr_fails_with_a_figure_on_stdout(tmp_path, monkeypatch, ca
 
 def test_figure_named_like_an_error_is_read(tmp_path, monkeypatch, capsys):
     assert run_main(tmp_path, monkeypatch, LOG_TAIL + "error = 0.5\noffset_mv = -2.5\n", 0) == 0
-    assert capsys.readouterr().out.strip() == "offset_mv = -2.5"
+    assert capsys.readouterr().out.strip().split("\n")[0] == "offset_mv = -2.5"
 
 
 def test_command_without_signoff_environment_fails(monkeypatch):

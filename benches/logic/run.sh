@@ -49,3 +49,8 @@ python3 benches/logic/decode_frames.py "$work/frames.txt" > "$work/decode_frames
 add_failures "$work/decode_frames.log"
 
 echo "failures = $total"
+
+# CPU of this script and its children, as bash's times gives it
+times > "$work/times.txt"
+awk '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } }
+     END { printf "cpu_s = %.2f\n", total }' "$work/times.txt"

@@ -31,8 +31,7 @@ Xtest2    test_b   0 0 dvdd dvdd test   sky130_fd_sc_hd__inv_2
 * ---- VIN ramps through the harness source resistance -------------------------------------------
 * 57.8 mV/ns, the dynamic bench's record near fs/2 at its steepest, where the delay matters. The
 * load that a falling VX meets is up to a fifth under the rising one at the top of the window
-* (ss_n40C_1v62), because the tails that follow VX down leave the input devices' gates, so each
-* direction has its own table. Ramps at 10 mV/ns read up to 2 % more rising and 8 % more falling
+* (ss_n40C_1v62), so each direction has its own table. Ramps at 10 mV/ns read up to 2 % more rising and 8 % more falling
 * mid-window.
 Vvin      vin_src     0  pwl(0 0.62 5n 0.62 14.689n 1.18 24.689n 1.18 34.378n 0.62)
 Vvtest    vtest_src   0  0.9
