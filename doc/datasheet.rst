@@ -462,15 +462,20 @@ mismatch draw (benches/model_parameters.py):
 - each slice's threshold, the ladder tap plus the slice's offset, from the array deck of fifteen
   slices on the real ladder;
 - the VX pole, whose time constant is the source resistance plus the selected gate's Ron against
-  VX, times the whole VX load against VX;
-- the preamplifier's pole with its latch load, a second state after the VX pole, from an AC run
-  of one slice with VX and its tap driven ideally;
+  VX, times the whole VX load against VX, with one load for a rising VX and another for a falling
+  one, both from the whole converter under 57.8 mV/ns ramps;
+- each comparator's preamplifier, a state of its own behind VX through the preamplifier's pole
+  with its latch load (from an AC run of one slice with VX and its tap driven ideally), driven by
+  ``L tanh(overdrive / L)``, where L is where the preamplifier's output limits (from a DC sweep of
+  the same slice), so that a steep input lags less than a gentle one, as on the transistors;
 - the aperture delay, the instant after CLK's half swing at which the comparators take their
   input, from a bisection of a 15 mV/ns ramp's crossing time against the decision, rising and
-  falling, less the preamplifier's ramp lag;
+  falling, less the limited preamplifier's lag on that ramp; the same deck's 57.8 mV/ns ramps
+  check it;
 - the taps' drag, by which each ladder tap follows VX's slope through the preamplifiers' input
   devices, for each tap and direction, lagged by the decay time of the taps' excursion, from the
-  whole converter with its clock stopped under a 60 mV/ns ramp;
+  whole converter with its clock stopped under a 60 mV/ns ramp; it enters each preamplifier's
+  input;
 - the decision time ``t0 + tau ln(V1/|overdrive|)``, fitted on rising decisions of the array's
   slices at 2, 6 and 50 mV beyond their trip points; an output still undecided at the capture
   edge is captured as a random bit;
@@ -482,10 +487,13 @@ The model leaves out the kickback of the latches onto VX and the taps (judged on
 kick_residual), the latch's hysteresis from the previous decision, the falling decision time
 (shorter at ss_n40C_1v62), the supply and reference noise, and the clock jitter. Its thresholds
 come from a five-step bisection, each within 0.63 mV of the slice's trip point. The model and the
-whole transistor converter are compared twice at tt_027C_1v80: on the fifteen code transitions
-(row threshold_agreement), and sample by sample on a -0.5 dBFS sine at 47.22 MHz (rows
-dynamic_code_difference and dynamic_differing_share, every sample within one code and at most a
-tenth of the samples differing).
+whole transistor converter are compared on the fifteen code transitions at tt_027C_1v80 (row
+threshold_agreement), and sample by sample on a -0.5 dBFS sine at 48.68 MHz, 76 samples, at
+tt_027C_1v80 and ss_n40C_1v62 (rows dynamic_code_difference, dynamic_differing_share and their
+_cold rows: every sample within one code and at most a tenth of the samples differing). The
+mismatch draws of the model rows run the model with their own thresholds, decision law and noise
+but without the dynamics, which barely act on the test mode's 1 MHz sine; the nominal draw keeps
+them all.
 
 9. Turning a captured stream into DNL and INL
 ---------------------------------------------

@@ -618,6 +618,106 @@ model with its parameters from those runs.
    figure of the bench was unchanged. The testbench moves VIN 2.5 ns after the edge, as the
    decision deck does, so the move falls after the aperture.
 
+10.9 Model dynamics at the slow corner
+   The dynamic rows held at tt_027C_1v80 on a 36-sample record, which cannot tell apertures 40 ps
+   apart: a common timing error of 40 ps changes at most 2 of its codes. The record is now 76
+   samples and 37 cycles (48.68 MHz, up to 57.8 mV/ns, run as two parts of 38 samples beside the
+   model's decks), where 20 ps changes at most 4 codes, 40 ps at most 8 and 80 ps at most 18,
+   counted on an ideal quantizer at the record's instants. The rows' 0.1 is 7 of 76 samples, so the
+   record resolves a common error of about 40 ps, and the bench prints the SNDR of the converter,
+   the model and an ideal 4-bit quantizer on the same instants (24.705 dB). The same rows now also
+   hold at ss_n40C_1v62.
+
+   On that record the model as it was read 12 of 76 codes apart from the converter at ss_n40C_1v62
+   (0.158, model 20.89 dB against the converter's 22.30 dB) and 7 at tt_027C_1v80 (0.092, 23.40
+   against 24.31 dB). To find the term that departs, the converter's VX, taps and preamplifier
+   outputs were saved at every sampling instant of the same record in a scratch copy of its deck
+   and set against the model's VX and drag there. Over the samples where VX moves faster than 30
+   mV/ns at ss_n40C_1v62, the model's VX stood 0.3 mV from the converter's while rising but 11.0 mV
+   above it while falling, and the taps moved 14.2 mV (model 14.7 mV) rising but 22.0 mV (model
+   16.2 mV) falling. At tt_027C_1v80 the same figures were 0.6 and 3.0 mV for VX and 14.4 (14.3)
+   and 18.9 (17.5) mV for the taps. The aperture deck also showed the slice lagging a 57.8 mV/ns
+   ramp by 49 ps less than a 15 mV/ns one at ss_n40C_1v62 (39 ps at tt_027C_1v80), where a linear
+   preamplifier lags both alike once settled on the ramp.
+
+   Two terms were mended, each from its own deck. First, the VX load deck took C(VX) from a rising
+   10 mV/ns ramp only. It now ramps VIN up and back down at 57.8 mV/ns, and the model takes one
+   table for a rising VX and another for a falling one. At ss_n40C_1v62 the falling load is 1349 fF
+   against 1689 fF rising at 1.06 V, so a falling VX is faster. The cause inside the preamplifiers
+   was not separated. A 10 mV/ns ramp read up to 2 % more load rising and 8 %
+   more falling over 0.82 to 0.94 V, so the steep ramp stands for the record near fs/2 and the slow
+   sines meet a slightly larger load than the model's. Second, each comparator now has its own
+   preamplifier state, driven by L tanh((VX - threshold - drag) / L), where L comes from a DC sweep
+   of VX about the slice's trip point in the aperture deck (86 mV at ss_n40C_1v62, 94 mV at
+   tt_027C_1v80: the output's half swing over 150 mV each side, over the gain at the trip point).
+   The aperture delay is the 15 mV/ns crossing plus the lag of that limited preamplifier on the
+   same ramp, computed in benches/model_parameters.py, and the deck's 57.8 mV/ns ramps then check
+   it: the model places those crossings within 0.2 ps at ss_n40C_1v62 and 2.0 ps at tt_027C_1v80 of
+   where the slice flips. The taps' drag now enters each preamplifier's input with VX's own lagged
+   slope, as the drag deck measures it. With both, the falling VX stands 6.8 mV above the
+   converter's at ss_n40C_1v62 and the falling taps move 17.7 mV against 22.6 mV.
+
+   The runs below are ``signoff sim signoff/unawin.toml dynamic`` at each corner on the nominal
+   draw, with the model of commit 0d4c536 for the first row and of commit 23806e4 for the last (the
+   extracted slices with the schematic ladder and mux), and the model with each change alone set
+   against the same converter codes with the same parameters. The converter's codes are the same
+   in both runs.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 24 24
+
+      * - Model
+        - ss_n40C_1v62: codes differing, model SNDR
+        - tt_027C_1v80: codes differing, model SNDR
+      * - as it was (one load table from a rising 10 mV/ns ramp, linear preamplifier)
+        - 12 of 76, 20.89 dB
+        - 7 of 76, 23.40 dB
+      * - drag at each preamplifier's input, linear preamplifier, one load table
+        - 12 of 76, 20.89 dB
+        - 5 of 76, 23.91 dB
+      * - the same with the limited preamplifier
+        - 10 of 76, 20.89 dB
+        - 5 of 76, 23.68 dB
+      * - the same with a load table for each direction and a linear preamplifier
+        - 7 of 76, 21.74 dB
+        - 2 of 76, 24.15 dB
+      * - both, the model as it is
+        - 5 of 76 (0.066), 22.22 dB
+        - 2 of 76 (0.026), 23.89 dB
+      * - the converter
+        - 22.30 dB
+        - 24.31 dB
+
+   Scratch copies of the model were run against the same codes and parameters. The fault
+   model_without_vx_pole reads 53 of 76 at ss_n40C_1v62 and 38 of 76 at tt_027C_1v80. The drag
+   halved reads 13 of 76 (0.171) and 18 of 76 (0.237), caught at both corners. The drag made
+   uniform along the ladder (each direction's mean over the fifteen taps) reads 12 of 76 (0.158)
+   at tt_027C_1v80, caught, but only 4 of 76 (0.053) at ss_n40C_1v62, a listed miss of the share
+   row there. Its model SNDR there is 23.25 dB against the converter's 22.30 dB, so the SNDR
+   that the bench prints shows what the share does not.
+
+10.10 Mismatch draws without dynamics
+   signoff starts every run of a bench at once, so a mismatch draw cannot wait for the nominal
+   draw's dynamics, and each of the 30 draws measured them again (pole, aperture and drag, about
+   58 of a draw's 150 CPU-seconds). The rows on the draws use the test mode's 1 MHz sine, whose
+   slope of at most 1.3 mV/ns the dynamics delay by about a nanosecond, nearly alike at every
+   code, which a histogram does not see. A draw now measures its thresholds, decision law
+   and noise (the VX load deck still gives C(VX) at T8 for kT/C) and runs the model with
+   dynamics = 0, in which VX follows the input at once and the comparators take it at the edge.
+   The nominal draw keeps every parameter and both SNDR records, and the SNDR rows stay on it.
+
+   ``make model-draws`` runs the 30 draws of ss_n40C_1v62 with their own dynamics, runs each test
+   mode with and without them and prints both SNDR figures of each draw. It was run once, on a
+   copy of the tree taken at 16:05 on 2026-12-25, whose model already had the limited
+   preamplifier of 10.9 but one VX load table and the five-step array search; it took 6512
+   CPU-seconds. The three draws with the largest offsets (7.08, 6.88 and 5.90 mV from their
+   ideal taps) moved their test-mode DNL by 0.0041, 0.0029 and 0.0046 LSB between their own
+   dynamics and none, and no draw moved by more than 0.0077 LSB (sample 26). Their worst DNL was
+   0.371 LSB with dynamics and 0.371 LSB without (sample 16). Near fs/10 the draws read 23.65 to
+   24.27 dB and near fs/2 20.47 to 21.16 dB, every draw above model_sndr's 23.5 dB and every one
+   under the stretch row's 22 dB. The run was not repeated on the model with its two load tables.
+
 11. CI time
 -----------
 
@@ -661,13 +761,14 @@ from the schematic, unless the entry says otherwise.
    the single unit at tt and 27 C, and the same tap ratios). Every head carries the slot row that
    the kit's generators draw: floor((w + 0.1) / 0.71) slots of 0.19 by 2.0 um, 0.52 um apart,
    starting 0.02 um past the body. That is 1, 1, 2, 4 and 8 slots at the five widths, and Magic's
-   own res_high_po generator, run on this machine, writes exactly those counts. The model file's
-   num_con_row (floor(0.5 + (w - 0.33) / 0.36), 15 at 5.73 um) assumes slots 0.17 um apart, which
-   the SkyWater rule licon.2c (0.51 um between side-by-side slotted licons) forbids. It enters
-   only the head's mismatch term, so the drawn 8 slots leave the nominal head as modelled and
-   make the head's mismatch about sqrt(15 / 8) = 1.37 times the model's. The head is a quarter of
-   the unit's resistance, and ladder_inl_sigma (0.0057 LSB at tt_027C_1v80, 20 samples, against
-   0.05) has room for that many times over.
+   own res_high_po generator, run on this machine, writes exactly those counts. The kit's
+   res_high_po model declares num_con_row (floor(0.5 + (w - 0.33) / 0.36), 15 at 5.73 um) but
+   uses it in neither the resistance nor the mismatch: the head's resistance is 345.8 Ohm um /
+   (w + 0.156 um) and its mismatch scales with 1 / sqrt(w mult). The drawn slot count therefore
+   leaves the simulated head as it is, in value and in mismatch. An earlier version of this note
+   read num_con_row as the head's contact count in the mismatch term and claimed a head mismatch
+   1.37 times the model's; that claim was wrong and is withdrawn. ladder_inl_sigma reads
+   0.0057 LSB at tt_027C_1v80 over 20 samples against 0.05.
 
    tests/test_layout_resistors.py reads every built GDS and fails on a width the kit does not
    offer, a head whose slots differ from that row, or drawn bodies that differ from the

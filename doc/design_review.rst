@@ -317,3 +317,73 @@ No limit was eased.
        called model_sndr_nyquist met without naming its draw.
      - A note in flow/run.sh and the datasheet; the README names each figure's draw and run.
      - The flow row's note and the README's results.
+
+5. Review of the model's dynamics and of CI's CPU time
+------------------------------------------------------
+
+The converter with drawn devices true to their models was read again as a designer, with the
+model and the whole transistor converter run on longer records near fs/2 at ss_n40C_1v62 and on
+scratch copies of the input network. The cases below are those of the model and of CI. The input
+network's cases (the ladder's drag and settling, the mux's code-dependent delay, overrange
+recovery) change the converter itself and are not covered here. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DD2
+     - medium
+     - The aperture delay was measured at 15 mV/ns, a slope chosen with the dynamic row in view,
+       while the record slews at up to 57 mV/ns, and the 36-sample record could not tell
+       apertures 40 ps apart. The drag halved or made uniform along the ladder passed.
+     - A 76-sample record near fs/2 whose resolution is stated (a common timing error of 40 ps
+       changes at most 8 codes). Each comparator has its own preamplifier state, limited at the
+       L of a DC sweep of the slice, so one aperture holds at every slope; the deck's
+       57.8 mV/ns ramps land within 2 ps of the model. VX's load has a table for each direction
+       (design notes, 10.9).
+     - dynamic bench, rows dynamic_code_difference and dynamic_differing_share; the aperture
+       deck's steep-ramp check, printed by the model bench. The drag halved is caught at both
+       corners; the drag made uniform is caught at tt_027C_1v80 and is a listed miss at
+       ss_n40C_1v62 (4 of 76 codes), where its SNDR reads 0.95 dB off the converter's.
+   * - DD3
+     - medium
+     - The model's dynamics were judged only at tt_027C_1v80; at ss_n40C_1v62, 17 of 128 codes
+       differed, and the model read 0.8 dB under the transistors.
+     - The same rows at ss_n40C_1v62, and the bench prints the converter's, the model's and an
+       ideal quantizer's SNDR of its record.
+     - rows dynamic_code_difference_cold and dynamic_differing_share_cold (5 of 76 codes at the
+       nominal draw, model 22.22 dB against 22.30 dB, design notes 10.9).
+   * - DD4
+     - low
+     - Design notes 12.1 read the kit's num_con_row as the head's contact count in its mismatch
+       term and claimed a head mismatch 1.37 times the model's; the model uses num_con_row in
+       neither resistance nor mismatch.
+     - The note is corrected, and the resistor test prints the generators' slot row alone.
+     - tests/test_layout_resistors.py and design notes 12.1.
+   * - DD5
+     - medium
+     - Every one of the model bench's 31 draws measured the transistor dynamics again, and CI
+       used 194 CPU-minutes against the 150 that a 2-core machine can spend.
+     - The draws run the model without dynamics; every bench prints its own CPU; the benches
+       were made cheaper without losing a row, corner, sample or fault.
+     - The README's CPU table from the runs' own logs and the CPU time that .ci/run prints.
+   * - PR1
+     - high
+     - The draws' dynamics were 26 of the model bench's 67 CPU-minutes, not the 105 counted from
+       wall time, so removing them alone would leave CI near 169 CPU-minutes.
+     - Each bench's CPU summed from its runs' own cpu_s figures by benches/cpu_table.py, and the
+       cuts chosen from that table (design notes, section 11).
+     - The README's CPU table; the clean-clone CI's CPU time.
+   * - PR2
+     - high
+     - signoff starts every run of a bench at once, so a draw cannot take the nominal draw's
+       dynamics.
+     - The draws run with dynamics = 0, from their own thresholds, decision law and noise. The
+       draws' own dynamics and SNDR are the make target model-draws.
+     - The recorded model-draws run (design notes, 10.10): the test-mode DNL moves by at most
+       0.0046 LSB on the three draws with the largest offsets and 0.0077 LSB on any draw.

@@ -56,7 +56,7 @@ drawn cells are gdstk scripts in `layout/`, and the logic is synthesisable Syste
 | unawin_encoder | rtl/unawin_encoder.sv | capture, bubble correction and count of ones |
 | unawin_histogram | rtl/unawin_histogram.sv | 17-bit sample counter, 16 bins of 18 bits, shift-out as one 288-bit chain |
 | unawin_digital | rtl/unawin_digital.sv, flow/ | encoder and histogram engine; the stock OpenROAD flow on sky130_fd_sc_hd at 10 ns |
-| unawin_adc_model | model/unawin_adc_model.sv | real-number model of the analog array: thresholds, VX pole, preamplifier pole, aperture delay, the taps' drag by VX's slope, decision time, noise estimate |
+| unawin_adc_model | model/unawin_adc_model.sv | real-number model of the analog array: thresholds, VX pole with a load for each direction, a limited preamplifier state for each comparator, aperture delay, the taps' drag by VX's slope, decision time, noise estimate |
 | unawin | unawin/ | sine-histogram DNL and INL, coherent SNDR and ENOB, the serial stream's decoding, the `unawin` command |
 
 ## 2. Results
@@ -211,10 +211,12 @@ make test
 ```
 
 While designing, `make model` runs the model bench at the nominal draw of ss_n40C_1v62 (about
-3.5 minutes), `make thresholds` the thresholds bench at typical (about 5 minutes, with five cores
-for the converter's parts and the model's decks), `make dynamic` the dynamic agreement bench at
-typical (about 2.5 minutes on four cores), `make logic` the logic bench, `make flow` the stock
-flow (about 8 minutes), and `make plots` draws the datasheet's curves from the last
+3.5 minutes), `make model-draws` its 30 mismatch draws there with each draw's own dynamics and
+both SNDR records, which CI leaves out (about 110 CPU-minutes, design notes 10.10), `make
+thresholds` the thresholds bench at typical (about 5 minutes, with five cores for the converter's
+parts and the model's decks), `make dynamic` the dynamic agreement bench at typical and
+ss_n40C_1v62 (about 4 minutes each on three cores), `make logic` the logic bench, `make flow`
+the stock flow (about 8 minutes), and `make plots` draws the datasheet's curves from the last
 `signoff run`.
 
 `.ci/run` installs what CI uses and calls `make test` in a clean build. It ran in a fresh clone
