@@ -601,6 +601,28 @@ def aperture_deck(steep=True):
     return text if steep else text.replace("\nforeach run 1 2 3 4\n", "\nforeach run 1 2\n")
 
 
+def converter_deck(folder, stem, header, netlist):
+    """Deck stem.sp of benches/model with unawin_adc_vx and the harness's source resistances."""
+    rsource_vin, rsource_vtest = source_resistances()
+    adc = folder / "decks" / "unawin_adc_vx.spice"
+    adc.parent.mkdir(exist_ok=True)
+    adc.write_text(with_vx_port((ROOT / "analog" / "unawin_adc.spice").read_text()))
+    title, body = (DECKS / f"{stem}.sp").read_text().split("\n", 1)
+    text = "\n".join([title, f'.include "{adc}"',
+                      f".param rsource_vin = {rsource_vin} rsource_vtest = {rsource_vtest}", body])
+    return write_deck(folder, stem, text, header, netlist)
+
+
+def noise_params(folder, header, netlist, tau_ns, cvx_ff):
+    """The noise estimate from benches/model/noise.sp with the latch's input pair added."""
+    text = (DECKS / "noise.sp").read_text()
+    if text.count("\n.control") != 1:
+        raise ModelError("benches/model/noise.sp has no single .control")
+    text = text.replace("\n.control", f"\n{latch_pair()}\n\n.control")
+    deck = write_deck(folder, "noise", text, header, netlist)
+    return noise_from_log(run_deck(deck), tau_ns, cvx_ff)
+
+
 def measure_dynamics(folder, header, netlist, array_params, times=None, steep=True):
     """The array's parameters with the VX pole, noise, aperture and taps' drag added. The
     aperture deck's steep ramps, a check that no parameter rests on, run only when steep."""
@@ -616,27 +638,13 @@ def measure_dynamics(folder, header, netlist, array_params, times=None, steep=Tr
         run_deck(deck)
         sweeps = [read_sweep(sweep) for sweep in sweeps]
 
-        rsource_vin, rsource_vtest = source_resistances()
-        adc = folder / "decks" / "unawin_adc_vx.spice"
-        adc.parent.mkdir(exist_ok=True)
-        adc.write_text(with_vx_port((ROOT / "analog" / "unawin_adc.spice").read_text()))
-        title, body = (DECKS / "vx_load.sp").read_text().split("\n", 1)
-        text = "\n".join([title, f'.include "{adc}"',
-                          f".param rsource_vin = {rsource_vin} rsource_vtest = {rsource_vtest}",
-                          body])
-        deck = write_deck(folder, "vx_load", text, header, netlist)
-        params.update(pole_table(run_deck(deck), *sweeps))
-        params["rsource_vin_ohm"] = rsource_vin
-        params["rsource_vtest_ohm"] = rsource_vtest
+        params.update(pole_table(run_deck(converter_deck(folder, "vx_load", header, netlist)),
+                                 *sweeps))
+        params["rsource_vin_ohm"], params["rsource_vtest_ohm"] = source_resistances()
 
     with timed(times, "noise"):
-        text = (DECKS / "noise.sp").read_text()
-        if text.count("\n.control") != 1:
-            raise ModelError("benches/model/noise.sp has no single .control")
-        text = text.replace("\n.control", f"\n{latch_pair()}\n\n.control")
-        deck = write_deck(folder, "noise", text, header, netlist)
-        params.update(noise_from_log(run_deck(deck), params["tau_ns"],
-                                     load_at(params, params["threshold_8"])))
+        params.update(noise_params(folder, header, netlist, params["tau_ns"],
+                                   load_at(params, params["threshold_8"])))
 
     with timed(times, "aperture"):
         transfer = folder / "preamp_transfer.txt"
@@ -651,11 +659,7 @@ def measure_dynamics(folder, header, netlist, array_params, times=None, steep=Tr
     with timed(times, "drag"):
         record = folder / "tap_drag.txt"
         record.unlink(missing_ok=True)
-        title, body = (DECKS / "tap_drag.sp").read_text().split("\n", 1)
-        text = "\n".join([title, f'.include "{adc}"',
-                          f".param rsource_vin = {rsource_vin} rsource_vtest = {rsource_vtest}",
-                          body])
-        run_deck(write_deck(folder, "tap_drag", text, header, netlist))
+        run_deck(converter_deck(folder, "tap_drag", header, netlist))
         thresholds = [params[f"threshold_{k}"] for k in range(1, SLICES + 1)]
         params.update(drag_from_record(*read_drag_record(record), thresholds))
 
@@ -672,25 +676,12 @@ def measure_without_dynamics(folder, header, netlist, times=None, steps=ARRAY_ST
     params = measure_array(folder, header, netlist, times, steps)
 
     with timed(times, "vx_load"):
-        rsource_vin, rsource_vtest = source_resistances()
-        adc = folder / "decks" / "unawin_adc_vx.spice"
-        adc.parent.mkdir(exist_ok=True)
-        adc.write_text(with_vx_port((ROOT / "analog" / "unawin_adc.spice").read_text()))
-        title, body = (DECKS / "vx_load.sp").read_text().split("\n", 1)
-        text = "\n".join([title, f'.include "{adc}"',
-                          f".param rsource_vin = {rsource_vin} rsource_vtest = {rsource_vtest}",
-                          body])
-        log = run_deck(write_deck(folder, "vx_load", text, header, netlist))
+        log = run_deck(converter_deck(folder, "vx_load", header, netlist))
         levels, rising, falling = vx_loads(log)
         load = float(np.interp(params["threshold_8"], levels, (rising + falling) / 2))
 
     with timed(times, "noise"):
-        text = (DECKS / "noise.sp").read_text()
-        if text.count("\n.control") != 1:
-            raise ModelError("benches/model/noise.sp has no single .control")
-        text = text.replace("\n.control", f"\n{latch_pair()}\n\n.control")
-        deck = write_deck(folder, "noise", text, header, netlist)
-        params.update(noise_from_log(run_deck(deck), params["tau_ns"], load))
+        params.update(noise_params(folder, header, netlist, params["tau_ns"], load))
 
     params["cvx_t8_ff"] = load
     params["setup_ns"] = SETUP_NS

@@ -858,3 +858,62 @@ from the schematic, unless the entry says otherwise.
    The thresholds bench needs only the array deck before its windows are known, so the
    converter now runs as four parts beside the model's other decks. It took 4 min 44 s (15
    CPU-minutes) at tt_027C_1v80 against 7 min 44 s, with the same 0.0202 LSB.
+
+11.4 CI's CPU time
+   CI's budget is user CPU time, because a machine of this project may have only 2 cores against
+   CI's 120 minutes, and the aim is 150 CPU-minutes. Wall times read on this machine do not give
+   CPU: the same array deck took 61 CPU-seconds alone and 93 CPU-seconds at a load average of 18.
+   Every ngspice deck of a bench therefore prints its own cpu_s at its end (benches/cpu.inc and
+   benches/cpu_seconds.sh, the ngspice process's user and system time from /proc), every command
+   bench prints the CPU of itself and its children, and ``make cpu-table`` sums them for each
+   bench and stage from the runs' logs, failing when a run has no cpu_s. .ci/run prints the table
+   and its own user CPU time.
+
+   The cuts below were each run before and after at tt_027C_1v80 and at the corner of least
+   margin, at a load average of about 3, with the figures held to the stated resolution.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 42 18 18
+
+      * - Bench
+        - Change
+        - Figure before and after
+        - CPU-s a run, before and after
+      * - ramp
+        - print step, and so the largest time step, 1 ns where it was 200 ps; the circuit only
+          settles between edges
+        - the same codes at every sample (tt, ss_125C_1v62)
+        - 360 and 316 (tt)
+      * - centres
+        - the same
+        - the same codes; the fault swapped_preamp_inputs still reads 4 wrong codes at tt
+        - 89 and 71 (tt), 61 and 60 (ss_125C_1v62)
+      * - kickback
+        - two kept edges a level where there were four, as the first kept edge has the largest
+          residual; 200 ps steps clocked, 1 ns steps with the clock stopped
+        - 0.03785 and 0.03799 LSB at ss_125C_1v62 (resolution 0.0005 LSB)
+        - 135 and 47 (ss_125C_1v62)
+      * - mux
+        - noopiter and itl2 = 10, as each of its 382 sweep points converged only by gmin stepping
+        - every figure unchanged in the printed digits
+        - 105 and 50 (tt)
+      * - array, offset, decision and the model's array deck
+        - the bisection starts on half the window with one probe fewer, and runs again on the
+          whole window when a slice ends at the half window's edge, so every result is that of
+          the whole window
+        - identical thresholds, trip points and decision times
+        - 75 and 67 (array, ss_n40C_1v62)
+      * - model, 30 mismatch draws
+        - no dynamics and no SNDR records (10.10)
+        - the DNL rows within 0.008 LSB
+        - about 150 and 100
+      * - dynamic and thresholds
+        - the aperture deck's steep ramps, a check that no parameter rests on, run only in the
+          model bench
+        - the same figures
+        - 597 and 482 (dynamic, ss_n40C_1v62)
+
+   The array deck's probes were left at 50 ps steps: at 100 ps every threshold moves by -0.35 to
+   -0.51 mV and at 200 ps by +1.8 mV, ten times the bisection's resolution. The power deck's
+   500 ps step saved no CPU. The flow takes about 480 CPU-seconds and was left as it is.
