@@ -50,10 +50,10 @@ over the corners and the run that made them.
      - 2.31 mV
      - extracted slice
    * - Worst DNL through the test mode, thirty mismatch draws, ss_n40C_1v62
-     - 0.372 LSB
+     - 0.370 LSB
      - model
    * - SNDR near fs/10, -0.5 dBFS, ss_n40C_1v62
-     - 24.00 dB
+     - 24.16 dB
      - model
 
 2. Pins
@@ -125,7 +125,7 @@ which follows it. VREFT, VREFB and IBIAS are references that the system provides
 
 The figures below come from the ``signoff run signoff/unawin.toml`` and
 ``signoff run signoff/unawin_core.toml`` that ``.ci/run`` made in a fresh clone on 2026-12-25 at
-commit d7a555c (README, section 4). The corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62
+commit 081f3cf (README, section 4). The corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62
 and ff_n40C_1v98, with the kit's resistors and capacitors high at the slow corners and low at the
 fast one. The source column says what was simulated:
 
@@ -223,53 +223,61 @@ tt_027C_1v80 figure.
      - ramp, extracted
    * - DNL through the test mode
      - 2^17-sample sine histogram, 30 mismatch samples at ss_n40C_1v62, worst per sample
-     - 0.148
+     - 0.150
      - 
-     - 0.372
+     - 0.370
      - LSB
      - model
    * - Test-mode DNL against the thresholds' DNL
      - as above
-     - 0.0016
+     - 0.0011
      - 
-     - 0.0033
+     - 0.0042
      - LSB
      - model
    * - SNDR
      - -0.5 dBFS at 9.985 MHz (409 cycles in 4096), ss_n40C_1v62 nominal draw
      - 
-     - 24.00
+     - 24.16
      - 
      - dB
      - model
    * - SNDR
      - -0.5 dBFS at 49.78 MHz (2039 cycles in 4096), ss_n40C_1v62 nominal draw
      - 
-     - 20.90
+     - 21.27
      - 
      - dB
      - model
    * - Model against transistor transitions
      - worst of fifteen, nominal draw
      - 
-     - 0.020
+     - 0.040
      - 
      - LSB
      - thresholds, model and extracted
    * - Model against transistor codes
-     - -0.5 dBFS at 47.22 MHz, 36 samples: largest difference
+     - -0.5 dBFS at 48.68 MHz, 76 samples, tt_027C_1v80 (typical) and ss_n40C_1v62 (maximum):
+       largest difference
      - 
      - 1
-     - 
+     - 1
      - codes
      - dynamic, model and extracted
    * - Model against transistor codes
      - as above: share of the samples that differ
      - 
-     - 0.056
-     - 
+     - 0.026
+     - 0.066
      - 
      - dynamic, model and extracted
+   * - SNDR on that record, ss_n40C_1v62
+     - transistor converter, model, ideal 4-bit quantizer
+     - 
+     - 22.30, 22.22, 24.70
+     - 
+     - dB
+     - dynamic, extracted and model
    * - Mux on-resistance
      - selected gate, worst over VX 0.68 to 1.12 V
      - 0.077
@@ -507,27 +515,27 @@ and the worst codes:
    $ unawin dnl frame.txt
    code       dnl       inl
       0    0.0000    0.0000
-      1    0.1051    0.1051
-      2    0.0035    0.1086
-      3   -0.2041   -0.0955
-      4    0.0975    0.0020
-      5    0.0508    0.0528
-      6    0.0018    0.0547
-      7   -0.1000   -0.0453
-      8    0.1510    0.1057
-      9   -0.0016    0.1041
-     10   -0.0014    0.1028
-     11   -0.0503    0.0525
-     12   -0.0021    0.0504
-     13    0.0426    0.0930
-     14   -0.0930    0.0000
+      1    0.1040    0.1040
+      2   -0.1530   -0.0489
+      3    0.0009   -0.0480
+      4    0.1011    0.0530
+      5    0.0502    0.1032
+      6   -0.0565    0.0467
+      7    0.1541    0.2008
+      8   -0.2976   -0.0968
+      9    0.1008    0.0040
+     10    0.0556    0.0596
+     11   -0.0020    0.0576
+     12   -0.1540   -0.0964
+     13    0.0986    0.0022
+     14   -0.0022    0.0000
      15    0.0000    0.0000
-   offset_lsb = 0.1169
-   amplitude_lsb = 8.0735
-   dnl_max_lsb = 0.2041
-   dnl_max_code = 3
-   inl_max_lsb = 0.1086
-   inl_max_code = 2
+   offset_lsb = -0.1861
+   amplitude_lsb = 8.0711
+   dnl_max_lsb = 0.2976
+   dnl_max_code = 8
+   inl_max_lsb = 0.2008
+   inl_max_code = 7
 
 The example's frame is the SDO stream of mismatch sample 1 at ss_n40C_1v62 from the model bench of
 the run of section 3, whose curve is in section 5. The method rescales the transitions between the

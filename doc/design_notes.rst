@@ -907,7 +907,7 @@ from the schematic, unless the entry says otherwise.
       * - model, 30 mismatch draws
         - no dynamics and no SNDR records (10.10)
         - the DNL rows within 0.008 LSB
-        - about 150 and 100
+        - about 150 at a load average of 18, and 55 to 75 in the CI run below
       * - dynamic and thresholds
         - the aperture deck's steep ramps, a check that no parameter rests on, run only in the
           model bench
@@ -917,3 +917,12 @@ from the schematic, unless the entry says otherwise.
    The array deck's probes were left at 50 ps steps: at 100 ps every threshold moves by -0.35 to
    -0.51 mV and at 200 ps by +1.8 mV, ten times the bisection's resolution. The power deck's
    500 ps step saved no CPU. The flow takes about 480 CPU-seconds and was left as it is.
+
+   The clean-clone run of .ci/run at commit 081f3cf on this machine's 8 cores, with nothing else
+   running, took 143.6 CPU-minutes of user time and 1235 s of wall time, against 194 CPU-minutes
+   and 2518 s before. Its CPU table is in the README (section 4): the model bench takes 36.9
+   CPU-minutes, the ramp 20.4, the dynamic bench with its fault's rerun 16.7, the array deck 15.1
+   and the thresholds bench 13.0. That leaves about 6 CPU-minutes of the aim for the input
+   network's benches, the drawn macro and the five-bit variant, so each of them must win its CPU
+   back first. The largest candidates are the ramp (one corner alone costs 5 CPU-minutes), the
+   model bench's 31 array decks (about 45 CPU-seconds each) and the offset bench's 80 runs.

@@ -63,7 +63,7 @@ drawn cells are gdstk scripts in `layout/`, and the logic is synthesisable Syste
 
 The tables below are taken from spec/table.md and spec/values.csv of the `signoff run` of each
 configuration that `.ci/run` made in a fresh clone with an empty HOME on 2026-12-25 at commit
-d7a555c (section 4). signoff/unawin.toml and signoff/unawin_core.toml ended `SIGNOFF PASS`, and
+081f3cf (section 4). signoff/unawin.toml and signoff/unawin_core.toml ended `SIGNOFF PASS`, and
 signoff/unawin_crossings.toml ended `SIGNOFF OPEN` with its two rows on the pending list. The
 column "From" says which netlist each figure comes from:
 
@@ -86,12 +86,12 @@ column "From" says which netlist each figure comes from:
 | decision_time_stretch | 2 ns | 1.3338 ns | ss_125C_1v62 | extracted |
 | offset_sigma | 4 mV | 2.313 mV | tt_027C_1v80, 40 samples | extracted |
 | offset_sigma_schematic | 4 mV | 2.262 mV | tt_027C_1v80, 40 samples | schematic |
-| model_dnl, test mode and the sine-histogram method | 0.6 LSB | 0.3715 LSB | ss_n40C_1v62, sample 16 of 30 | model |
-| model_dnl_error, against the DNL of the model's thresholds | 0.1 LSB | 0.00326 LSB | ss_n40C_1v62, sample 15 of 30 | model |
-| model_sndr, -0.5 dBFS at 9.985 MHz | 23.5 dB | 24.003 dB | ss_n40C_1v62, nominal draw | model |
-| model_sndr_nyquist (stretch), -0.5 dBFS at 49.78 MHz | 22 dB | 20.895 dB, missed | ss_n40C_1v62, nominal draw | model |
+| model_dnl, test mode and the sine-histogram method | 0.6 LSB | 0.3699 LSB | ss_n40C_1v62, sample 16 of 30 | model, draws without dynamics |
+| model_dnl_error, against the DNL of the model's thresholds | 0.1 LSB | 0.00416 LSB | ss_n40C_1v62, sample 20 of 30 | model, draws without dynamics |
+| model_sndr, -0.5 dBFS at 9.985 MHz | 23.5 dB | 24.157 dB | ss_n40C_1v62, nominal draw | model |
+| model_sndr_nyquist (stretch), -0.5 dBFS at 49.78 MHz | 22 dB | 21.273 dB, missed | ss_n40C_1v62, nominal draw | model |
 | power, AVDD at 100 MS/s | 2.4 mW | 1.9273 mW | tt_027C_1v80 | extracted slices |
-| threshold_agreement, model against the whole converter | 0.2 LSB | 0.0202 LSB | tt_027C_1v80 | model and extracted slices |
+| threshold_agreement, model against the whole converter | 0.2 LSB | 0.0404 LSB | tt_027C_1v80 | model and extracted slices |
 | logic_failures | 0 checks | 0 | RTL | Icarus and Verilator |
 | flow_period | 10 ns | 10 ns | slow and fast Liberty | flow |
 | flow_setup_slack, routed, 5 % derate | 0 ns | 0.62 ns | slow (ss_100C_1v60) | flow |
@@ -99,12 +99,15 @@ column "From" says which netlist each figure comes from:
 | flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | both | flow |
 
 The decision time is 0.849, 1.280, 1.334 and 0.605 ns at tt_027C_1v80, ss_n40C_1v62,
-ss_125C_1v62 and ff_n40C_1v98. The thirty samples of model_dnl give 0.148 to 0.372 LSB, and the
-nominal draw 0.0029 LSB. The SNDR rows run at the nominal draw alone; the thirty mismatch draws
-print 23.62 to 24.24 dB near fs/10 and 20.41 to 21.09 dB near fs/2. The stretch row
-model_sndr_nyquist, which gates nothing, read 22.71 dB before the model took the ladder taps'
-drag by VX's slope (design notes, 10.7), which is uneven along the ladder; it has not been
-checked on the transistors. The flow times both Liberty corners on the one SPEF that it
+ss_125C_1v62 and ff_n40C_1v98. The thirty samples of model_dnl give 0.150 to 0.370 LSB, and the
+nominal draw 0.0024 LSB. The mismatch draws run the model with their own thresholds, decision law
+and noise but without its dynamics, which move their test-mode DNL by at most 0.008 LSB (design
+notes, 10.10). The SNDR rows run at the nominal draw alone; `make model-draws` gave 23.65 to
+24.27 dB near fs/10 and 20.47 to 21.16 dB near fs/2 over the thirty draws, on the model before
+its two VX load tables. The stretch row model_sndr_nyquist, which gates nothing, reads 21.27 dB.
+On the dynamic bench's 76-sample record near fs/2 at ss_n40C_1v62 the transistor converter
+reads 22.30 dB, the model 22.22 dB and an ideal 4-bit quantizer 24.70 dB, so the stretch row's
+shortfall is the converter's input network, not the model's. The flow times both Liberty corners on the one SPEF that it
 extracts at nominal RC. The logic is 2836 cells (23241 um2 at 45 % utilisation) after the flow.
 
 The project's own rows hold the review's budgets of the blocks and the whole array.
@@ -112,14 +115,16 @@ The project's own rows hold the review's budgets of the blocks and the whole arr
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | code_centres, VIN at the centre of each code | 0 codes | 0 | all four corners | extracted slices |
-| model_dnl_nominal | 0.6 LSB | 0.0029 LSB | ss_n40C_1v62, nominal draw | model |
-| dynamic_code_difference, sine near fs/2 | 1 code | 1 code | tt_027C_1v80, 36 samples | model and extracted slices |
-| dynamic_differing_share | 0.1 | 0.0556 | tt_027C_1v80, 2 of 36 samples | model and extracted slices |
+| model_dnl_nominal | 0.6 LSB | 0.0024 LSB | ss_n40C_1v62, nominal draw | model |
+| dynamic_code_difference, sine near fs/2 | 1 code | 1 code | tt_027C_1v80, 76 samples | model and extracted slices |
+| dynamic_differing_share | 0.1 | 0.0263 | tt_027C_1v80, 2 of 76 samples | model and extracted slices |
+| dynamic_code_difference_cold | 1 code | 1 code | ss_n40C_1v62, 76 samples | model and extracted slices |
+| dynamic_differing_share_cold | 0.1 | 0.0658 | ss_n40C_1v62, 5 of 76 samples | model and extracted slices |
 | offset_sigma_cold | 4 mV | 2.074 mV | ss_n40C_1v62, 40 samples | extracted |
 | power_corners, AVDD at 100 MS/s, the datasheet's maximum | 2.4 mW | 2.150 mW | ff_n40C_1v98 | extracted slices |
 | threshold_error, fifteen thresholds on the real ladder | 0.1 LSB | 0.0561 LSB | ff_n40C_1v98 | extracted slices |
 | array_dnl_cold, ten mismatch samples | 0.6 LSB | 0.324 LSB | ss_n40C_1v62, sample 1 | extracted slices |
-| kick_residual, VX and taps at the sampling edge | 0.05 LSB | 0.0379 LSB | ss_125C_1v62 | extracted slices |
+| kick_residual, VX and taps at the sampling edge | 0.05 LSB | 0.0380 LSB | ss_125C_1v62 | extracted slices |
 | core_trip_error, both slices of the drawn core | 0.1 LSB | 0.0482 LSB | ff_n40C_1v98 | extracted core |
 | mux_ron_vin, mux_ron_vtest over VX 0.68 to 1.12 V | 1 kOhm | 0.629 kOhm | ss_n40C_1v62 | schematic |
 | mux_isolation_vin, mux_isolation_vtest at 10 MHz | 40 dB | 120.5 dB | ss_125C_1v62 | schematic, no wire coupling |
@@ -134,8 +139,8 @@ The project's own rows hold the review's budgets of the blocks and the whole arr
 | preamp_steered_margin at a crossing (signoff/unawin_crossings.toml) | 0 V | -0.030 V, missed | ff_125C_1v62_rhigh | schematic |
 
 Per corner, in the order tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_n40C_1v98: threshold_error
-0.026, 0.010, 0.013 and 0.056 LSB; kick_residual 0.0168, 0.0275, 0.0379 and 0.0082 LSB;
-core_trip_error 0.0355, 0.0150, 0.0134 and 0.0482 LSB; power 1.927, 1.630, 1.723 and 2.150 mW.
+0.026, 0.010, 0.013 and 0.056 LSB; kick_residual 0.0167, 0.0274, 0.0380 and 0.0082 LSB (two
+kept edges a level, design notes 11.4); core_trip_error 0.0355, 0.0150, 0.0134 and 0.0482 LSB; power 1.927, 1.630, 1.723 and 2.150 mW.
 The ten samples of array_dnl_cold give 0.13 to 0.32 LSB. The offset sigma at tt_027C_1v80 reads
 2.31 mV against 2.04 mV in the CI run at commit 2e24c2c, inside the 2.5 mV budget of the first design
 review; each preamp load now has four heads where it had two, and a sigma over 40 samples has a
@@ -149,7 +154,9 @@ so it will fall once the mux is drawn.
 The five planted faults are caught: one slice's preamp inputs swapped in unawin_adc fails
 code_centres, both bodies of one ladder unit drawn four times long fail model_dnl_nominal, the
 bubble majority taking the wrong neighbour fails logic_failures, the model without its VX pole
-fails dynamic_differing_share, and a via dropped from the core fails its LVS.
+fails dynamic_differing_share, and a via dropped from the core fails its LVS. In the run of
+section 4 they read 4 wrong codes at tt_027C_1v80, 0.915 LSB, 105 failed checks and 38 of 76
+samples differing (0.500).
 
 ## 3. Drawn core
 
@@ -219,31 +226,56 @@ ss_n40C_1v62 (about 4 minutes each on three cores), `make logic` the logic bench
 the stock flow (about 8 minutes), and `make plots` draws the datasheet's curves from the last
 `signoff run`.
 
-`.ci/run` installs what CI uses and calls `make test` in a clean build. It ran in a fresh clone
-with an empty HOME on 2026-12-25, on this machine's 8 cores, at commit d7a555c, the run whose
-figures section 2 gives. It exited 0 in 2518 s, over the 30 minutes that CI aims at. Its stages
-took the times below, beside those of the run at 2efd7df, the last before the drawn devices, the
-converter's wire loads of the drawn pitch and the model's dynamics went in.
+`.ci/run` installs what CI uses, calls `make test` in a clean build, then `make cpu-table`, and
+prints its own user CPU time and wall time. CI's budget is CPU time, because a machine of this
+project may have only 2 cores against CI's limit of 120 minutes: at most 150 CPU-minutes of user
+time, and under 30 minutes of wall time on 8 cores. It ran in a fresh clone with an empty HOME on
+2026-12-25, on this machine's 8 cores with nothing else running, at commit 081f3cf, the run whose
+figures section 2 gives. It exited 0 in 1235 s of wall time and 143.6 CPU-minutes of user time.
+Its stages took the times below, beside those of the run at d7a555c, before the model's draws
+lost their dynamics and the benches were made cheaper (design notes, 10.10 and 11.4).
 
-| Stage | 2efd7df | d7a555c |
+| Stage | d7a555c | 081f3cf |
 |---|---|---|
-| whole of `.ci/run` (wall time) | 1252 s | 2518 s |
-| signoff/unawin.toml, spec | 1054 s (33 rows) | 2163 s (35 rows) |
-| signoff/unawin.toml, faults | 152 s (3 faults) | 283 s (4 faults) |
-| signoff/unawin_core.toml, pex, lvs, drc, spec and faults | about 30 s | 44 s |
-| signoff/unawin_crossings.toml, spec | | 6 s |
-| Python tests | 6 s (286 tests) | 11 s (398 tests) |
+| whole of `.ci/run` (wall time) | 2518 s | 1235 s |
+| whole of `.ci/run` (user CPU time) | not printed | 143.6 min |
+| signoff/unawin.toml, spec | 2163 s (35 rows) | 1027 s (37 rows) |
+| signoff/unawin.toml, faults | 283 s (4 faults) | 169 s (4 faults) |
+| signoff/unawin_core.toml, pex, lvs, drc, spec and faults | 44 s | 21 s |
+| signoff/unawin_crossings.toml, spec | 6 s | 3 s |
+| Python tests | 11 s (398 tests) | 7 s (444 tests) |
 
-It ran again at 8f6dc19, after documents alone had changed, in 2350 s (spec 2046 s, faults
-234 s), and at 6aa6238, after one more resistor test case, in 1894 s (spec 1664 s, faults 174 s,
-399 Python tests), each with every row's worst and least figure the same as at d7a555c. The wall
-time moves by a fifth between runs of the same tree, with the machine's other load. The spec stage kept all
-eight cores busy: its runs add up to 16,294 s at d7a555c. The model bench's 31 draws
-took 6,277 s of that, about twice their share before, because every draw now measures the
-preamplifier's pole, the aperture delay and the taps' drag on transistors (design notes, 11.3,
-where the cheaper decks are recorded). The other runs that grew are the whole-converter decks
-with the larger wire loads of the drawn pitch: the ramp took 2,560 s at the four corners and the
-array deck 1,779 s over its 14 runs.
+Every run of a bench prints its own `cpu_s`, and `make cpu-table` (benches/cpu_table.py) sums them
+from the run folders of the last `make test`. The table below is the one that run printed. The
+runs add up to 145.3 CPU-minutes, a little more than the user time, because cpu_s counts system
+time too.
+
+| Configuration | Bench | Runs | Spec (CPU-min) | Faults (CPU-min) | Total (CPU-min) |
+|---|---|---:|---:|---:|---:|
+| unawin | array | 14 | 15.1 | 0.0 | 15.1 |
+| unawin | centres | 8 | 5.0 | 4.2 | 9.2 |
+| unawin | decision | 4 | 0.6 | 0.0 | 0.6 |
+| unawin | dynamic | 3 | 10.4 | 6.3 | 16.7 |
+| unawin | flow | 1 | 8.8 | 0.0 | 8.8 |
+| unawin | kickback | 4 | 3.9 | 0.0 | 3.9 |
+| unawin | ladder | 24 | 0.1 | 0.0 | 0.1 |
+| unawin | logic | 2 | 0.2 | 0.2 | 0.4 |
+| unawin | model | 32 | 34.2 | 2.7 | 36.9 |
+| unawin | mux | 4 | 2.6 | 0.0 | 2.6 |
+| unawin | offset | 80 | 9.5 | 0.0 | 9.5 |
+| unawin | offset_schematic | 40 | 3.0 | 0.0 | 3.0 |
+| unawin | power | 4 | 4.1 | 0.0 | 4.1 |
+| unawin | preamp | 4 | 0.1 | 0.0 | 0.1 |
+| unawin | ramp | 4 | 20.4 | 0.0 | 20.4 |
+| unawin | thresholds | 1 | 13.0 | 0.0 | 13.0 |
+| unawin_core | core_trip | 4 | 0.7 | 0.0 | 0.7 |
+| unawin_crossings | preamp | 6 | 0.2 | 0.0 | 0.2 |
+| all | all | 239 | 131.9 | 13.4 | 145.3 |
+
+That leaves about 6 CPU-minutes of the 150 for the benches that the input network, the drawn
+macro and the five-bit variant add, so each of them must first win its own CPU back from the
+benches above (design notes, 11.4). The CPU of a run rises with the machine's load: the same
+array deck took 61 CPU-seconds alone and 93 at a load average of 18.
 
 ## 5. Open items
 
@@ -257,9 +289,9 @@ that is not built yet; CI prints it. It holds:
   a swing clamp (design notes, section 7);
 - `unawin_crossings:spec:preamp_steered_margin`: -0.030 V at ff_125C_1v62_rhigh, after the same
   attempts;
-- `model_sndr_nyquist`: the stretch row, 20.895 dB against 22 dB at the nominal draw of
-  ss_n40C_1v62, which gates nothing;
-- `ci_wall_time`: 2518, 2350 and 1894 s in three runs against the 30-minute aim.
+- `model_sndr_nyquist`: the stretch row, 21.27 dB against 22 dB at the nominal draw of
+  ss_n40C_1v62, which gates nothing; the transistor converter reads 22.30 dB on the dynamic
+  bench's shorter record there.
 
 At the crossings where the gain falls short, the offset sigma is 2.56 and 2.65 mV over 20 samples
 and the decision time 1.35 and 0.92 ns, so the converter still decides there. The ladder and the
@@ -285,7 +317,7 @@ phase within 0.05 dB in the test beside it.
 | File | Contents |
 |---|---|
 | doc/datasheet.rst | the converter's datasheet: pins, electrical characteristics over the corners, transfer function, curves, test mode and its serial format, the drawn core, the model |
-| doc/design_review.rst | failing cases found in the reviews, with their fixes and the rows or runs that cover them (section 3: the corners-and-mismatch review, FR1 to FR13; section 4: the review of the signed-off converter, CR1 to CR10) |
+| doc/design_review.rst | failing cases found in the reviews, with their fixes and the rows or runs that cover them (section 3: the corners-and-mismatch review, FR1 to FR13; section 4: the review of the signed-off converter, CR1 to CR10; section 5: the model's dynamics and CI's CPU, DD2 to DD5, PR1 and PR2) |
 | doc/design_notes.rst | design failures met while building, with cause and fix; the whole array (section 6), the crossings (section 7), the drawn core (section 8), the logic (section 9), the model (section 10), CI time (section 11), the drawn devices and wire loads (section 12) and bench repairs (section 13) |
 | doc/plots/ | the datasheet's curves (`make plots`, doc/plot_datasheet.py), gm/ID tables and the StrongARM decision time (`make tables`), the drawn core (`make layout-plot`) |
 | tables/ | the swept tables that the device comments cite, with their generators |
