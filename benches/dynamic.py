@@ -57,7 +57,7 @@ CODES = 16
 # the operating point is left out as well.
 LEAD = 2
 
-# The converter costs about 3.5 s of CPU a clock cycle, and every part repeats the lead-in and
+# The converter costs about 3.5 s of CPU a clock cycle, and every part repeats its own lead-in and
 # the latency, so two parts beside the parameters' run keep both the CPU and the wall time low.
 PARTS = 2
 
