@@ -272,6 +272,10 @@ time too.
 | unawin_crossings | preamp | 6 | 0.2 | 0.0 | 0.2 |
 | all | all | 239 | 131.9 | 13.4 | 145.3 |
 
+It ran again at 6bfb607, after a refactor of the model's parameter code, documents and a comment,
+and exited 0 in 1209 s and 140.6 CPU-minutes, with every figure of both configurations the same
+as at 081f3cf (spec 1020 s, faults 150 s).
+
 That leaves about 6 CPU-minutes of the 150 for the benches that the input network, the drawn
 macro and the five-bit variant add, so each of them must first win its own CPU back from the
 benches above (design notes, 11.4). The CPU of a run rises with the machine's load: the same
