@@ -293,24 +293,6 @@ DRAW_FIGURES = ("dnl_max_lsb", "dnl_max_without_dynamics_lsb", "dnl_dynamics_shi
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
-def printed_figures(text, names):
-    """The named "name = value" figures of a run's output, each printed once."""
-    values = {}
-    for line in text.split("\n"):
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match[1] in names:
-            if match[1] in values:
-                raise ModelError(f"{match[1]} printed twice")
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise ModelError(f"{match[1]} = {match[2]} is not a number") from None
-    if missing := [name for name in names if name not in values]:
-        raise ModelError(f"no {', '.join(missing)} printed, so the run was not made with "
-                         f"{DRAW_DYNAMICS}=1 or it failed")
-    return values
-
-
 def largest_offset(params):
     """Largest |threshold_k - (VREFB + (k - 0.5) LSB)| in V, on the draw's own ladder pins."""
     lsb = (params["vreft_pin"] - params["vrefb_pin"]) / (1 << BITS)
@@ -325,7 +307,7 @@ def draw_rows(folder):
     for run in sorted(path for path in Path(folder).iterdir() if path.is_dir()):
         sample = SAMPLE.search(run.name)
         try:
-            figures_of_run = printed_figures((run / "command.log").read_text(), DRAW_FIGURES)
+            figures_of_run = figures(run.name, (run / "command.log").read_text(), DRAW_FIGURES)
             offset = largest_offset(read_parameters(run / "model.params"))
         except (ModelError, OSError, KeyError) as error:
             raise ModelError(f"{run.name}: {error}") from None

@@ -869,8 +869,10 @@ from the schematic, unless the entry says otherwise.
    bench and stage from the runs' logs, failing when a run has no cpu_s. .ci/run prints the table
    and its own user CPU time.
 
-   The cuts below were each run before and after at tt_027C_1v80 and at the corner of least
-   margin, at a load average of about 3, with the figures held to the stated resolution.
+   The cuts below were each run with ``signoff sim`` before (commit 0d4c536 with the CPU line
+   added) and after (the tree of commit 70152ea), at tt_027C_1v80 and at the corner of least
+   margin, at a load average of about 3, on the extracted slices with the schematic ladder and
+   mux, with the figures held to the stated resolution.
 
    .. list-table::
       :header-rows: 1
