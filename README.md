@@ -274,7 +274,9 @@ time too.
 
 It ran again at 6bfb607, after a refactor of the model's parameter code, documents and a comment,
 and exited 0 in 1209 s and 140.6 CPU-minutes, with every figure of both configurations the same
-as at 081f3cf (spec 1020 s, faults 150 s).
+as at 081f3cf (spec 1020 s, faults 150 s). At ba6846f, after the draws' table of `make
+model-draws` took the benches' own figure reader, it exited 0 in 1212 s and 139.6 CPU-minutes,
+again with every figure the same.
 
 That leaves about 6 CPU-minutes of the 150 for the benches that the input network, the drawn
 macro and the five-bit variant add, so each of them must first win its own CPU back from the
