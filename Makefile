@@ -12,7 +12,7 @@ SETUP   := build/setup.stamp
 GDS     := build/gds/unawin_core.gds
 
 .DELETE_ON_ERROR:
-.PHONY: all setup cosim layout layout-plot logic flow ramp model model-draws thresholds dynamic latch-energy tables plots pytest signoff test cpu-table clean
+.PHONY: all setup cosim layout layout-plot logic flow ramp model model-draws thresholds dynamic dynamic-long latch-energy tables plots pytest signoff test cpu-table clean
 
 all: setup cosim layout
 
@@ -67,6 +67,12 @@ thresholds: setup cosim layout
 
 dynamic: setup cosim layout
 	signoff sim signoff/unawin.toml dynamic --corner tt_027C_1v80,ss_n40C_1v62
+
+# 256 samples and 127 cycles near fs/2 at the slow cold corner, the record that the SNDR of the
+# input network is read from; CI runs the 76-sample record only
+dynamic-long: setup cosim layout
+	UNAWIN_DYNAMIC_RECORD=256 signoff sim --out build/dynamic-long signoff/unawin.toml dynamic \
+	  --corner ss_n40C_1v62
 
 ramp: setup cosim
 	signoff sim signoff/unawin.toml ramp --corner $(CORNER)

@@ -19,20 +19,32 @@ Xpreamphi  VX      TAPHI   outphi  outnhi  NBIAS  AVDD  AVSS   unawin_preamp
 Xlatchhi   outphi  outnhi  CLK     QHI     QBHI   AVDD  AVSS   unawin_latch
 
 * ---- ladder segment ----------------------------------------------------------------------------
-* units as in unawin_ladder, two per LSB between the taps, each two bodies in parallel
+* units as in unawin_ladder, two per LSB between the taps, each four bodies in parallel
 XRjoinlop  LADLO   TAPLO   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRjoinloq  LADLO   TAPLO   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRjoinlor  LADLO   TAPLO   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRjoinlos  LADLO   TAPLO   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRlsbap    TAPLO   tapmid  AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRlsbaq    TAPLO   tapmid  AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRlsbar    TAPLO   tapmid  AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRlsbas    TAPLO   tapmid  AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRlsbbp    tapmid  TAPHI   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRlsbbq    tapmid  TAPHI   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRlsbbr    tapmid  TAPHI   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRlsbbs    tapmid  TAPHI   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRjoinhip  TAPHI   LADHI   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRjoinhiq  TAPHI   LADHI   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRjoinhir  TAPHI   LADHI   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRjoinhis  TAPHI   LADHI   AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 
 * ---- row end dummies ---------------------------------------------------------------------------
 XRdummylop AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRdummyloq AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRdummylor AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRdummylos AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRdummyhip AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRdummyhiq AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRdummyhir AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRdummyhis AVSS    AVSS    AVSS   sky130_fd_pr__res_high_po  w=5.73 l=3.13
 
 .ends unawin_core

@@ -146,7 +146,7 @@ Xcap15   clk_n q15 0 0 dvdd dvdd cap15 sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-set search_steps = 10
+set search_steps = 7
 set probe_stop = 14.5n
 save v(avdd) v(vreft) v(vrefb) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10)
 + v(t11) v(t12) v(t13) v(t14) v(t15) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
@@ -169,9 +169,9 @@ let vreft_pin = {$dc}.v(vreft)
 destroy $dc
 
 * ---- bisection of all fifteen ------------------------------------------------------------------
-* search_steps halvings of +-20 mV. The search starts on +-10 mV, one halving in, and runs again
-* on +-20 mV only when a slice ends at the edge of +-10 mV, so every threshold is the same as
-* from +-20 mV with one probe fewer.
+* search_steps halvings of +-20 mV, seven of them leaving 0.31 mV. The search starts on +-10 mV,
+* one halving in, and runs again on +-20 mV only when a slice ends at the edge of +-10 mV, so every
+* threshold is the same as from +-20 mV with one probe fewer.
 let low = unitvec(15) * -0.01
 let high = unitvec(15) * 0.01
 let steps = $search_steps - 1

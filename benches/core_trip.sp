@@ -26,10 +26,12 @@ Ibias     bias_supply ibias {ibias}
 Xbias     ibias nbias avdd 0                                unawin_bias
 
 * ---- ladder below and above the core's segment -------------------------------------------------
-* each half-LSB unit as in unawin_ladder, two 5.73 um units in parallel
+* each half-LSB unit as in unawin_ladder, four 5.73 um units in parallel
 .subckt half_lsb a b body
 XRa       a  b  body  sky130_fd_pr__res_high_po  w=5.73 l=3.13
 XRb       a  b  body  sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRc       a  b  body  sky130_fd_pr__res_high_po  w=5.73 l=3.13
+XRd       a  b  body  sky130_fd_pr__res_high_po  w=5.73 l=3.13
 .ends half_lsb
 
 XRlo1    vrefb  lo1    0  half_lsb

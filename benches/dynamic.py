@@ -21,6 +21,7 @@ thresholds lie at VREFB + (k - 0.5) LSB of the nominal window.
 """
 
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -42,8 +43,10 @@ BENCH = ROOT / "benches" / "dynamic"
 # ---- record ------------------------------------------------------------------------------------
 # 76 samples and 37 cycles put the sine at 48.68 MHz, where its slope reaches 57.8 mV/ns. The
 # samples sit a quarter of their phase spacing off the sine's zero crossing, so no two take the
-# same value. A record of 36 samples could not tell apertures 40 ps apart.
-RECORD       = 76
+# same value. A record of 36 samples could not tell apertures 40 ps apart. UNAWIN_DYNAMIC_RECORD
+# sets a longer record for make dynamic-long, because the SNDR of 128 samples still moves by up
+# to 0.5 dB with the sampling phase alone and 256 samples hold it to about 0.2 dB.
+RECORD       = int(os.environ.get("UNAWIN_DYNAMIC_RECORD", "76"))
 CYCLES       = coherent_cycles(RECORD, FS / 2, FS)
 FREQUENCY    = CYCLES * FS / RECORD
 PHASE_OFFSET = 0.25
@@ -59,7 +62,8 @@ LEAD = 2
 
 # The converter costs about 3.5 s of CPU a clock cycle, and every part repeats its own lead-in and
 # the latency, so two parts beside the parameters' run keep both the CPU and the wall time low.
-PARTS = 2
+# A long record takes a part for every 64 samples.
+PARTS = max(2, round(RECORD / 64))
 
 # A slip of two samples at 17/36 of fs moves the sine by 1.2 ns, as much as the VX pole lags it,
 # so the alignment looks no further than one sample.

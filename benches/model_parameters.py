@@ -65,8 +65,8 @@ SLICES = 15
 # Five leave each threshold within 0.63 mV (0.025 LSB) of its trip point.
 ARRAY_STEPS = 5
 
-# VX levels of benches/model/vx_load.sp
-POLE_POINTS = 13
+# VX levels of benches/model/vx_load.sp, 0.58 to 1.22 V
+POLE_POINTS = 17
 
 # Bisection bounds of benches/model/aperture.sp around CLK's edge
 CROSSING_WINDOW_NS = (-1.5, 1.0)

@@ -1,9 +1,10 @@
-UNAWIN mux: on-resistance, isolation and VX delay of the test-input mux
+UNAWIN mux: on-resistance, isolation, VX delay and delay spread of the test-input mux
 * ------------------------------------------------------------------------------------------------
-* mux.sp                       test-input mux Ron, isolation and delay
+* mux.sp                       test-input mux Ron, isolation, delay and spread
 * ------------------------------------------------------------------------------------------------
-* VX is loaded by the 15 preamps on their ladder taps, biased from unawin_bias, so its
-* capacitance moves with VX as it does in the converter. The preamp outputs carry no latch.
+* VX is loaded by the 15 preamps on their ladder taps, biased from unawin_bias, and by the VX wire
+* of unawin_adc, so its capacitance moves with VX as it does in the converter. The preamp outputs
+* carry no latch.
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -34,7 +35,6 @@ Xbias     ibias nbias avdd 0  unawin_bias
 
 * ---- mux and its VX load -------------------------------------------------------------------------
 Xmux      vin vtest test vx avdd 0  unawin_mux
-Cwire     vx  0  40f
 Xpre1     vx  t1   outp1  outn1  nbias avdd 0  unawin_preamp
 Xpre2     vx  t2   outp2  outn2  nbias avdd 0  unawin_preamp
 Xpre3     vx  t3   outp3  outn3  nbias avdd 0  unawin_preamp
@@ -50,6 +50,24 @@ Xpre12    vx  t12  outp12 outn12 nbias avdd 0  unawin_preamp
 Xpre13    vx  t13  outp13 outn13 nbias avdd 0  unawin_preamp
 Xpre14    vx  t14  outp14 outn14 nbias avdd 0  unawin_preamp
 Xpre15    vx  t15  outp15 outn15 nbias avdd 0  unawin_preamp
+
+* ---- VX wire of unawin_adc, 121 fF --------------------------------------------------------------
+Cwire_vx     vx  0    79f
+Ccouple_t1   t1  vx   2.8f
+Ccouple_t2   t2  vx   2.8f
+Ccouple_t3   t3  vx   2.8f
+Ccouple_t4   t4  vx   2.8f
+Ccouple_t5   t5  vx   2.8f
+Ccouple_t6   t6  vx   2.8f
+Ccouple_t7   t7  vx   2.8f
+Ccouple_t8   t8  vx   2.8f
+Ccouple_t9   t9  vx   2.8f
+Ccouple_t10  t10 vx   2.8f
+Ccouple_t11  t11 vx   2.8f
+Ccouple_t12  t12 vx   2.8f
+Ccouple_t13  t13 vx   2.8f
+Ccouple_t14  t14 vx   2.8f
+Ccouple_t15  t15 vx   2.8f
 
 * ---- Ron test current, zero outside the DC sweeps ------------------------------------------------
 Iprobe    vx  0  dc 0 ac 0
@@ -67,6 +85,9 @@ let itest = 10e-6
 let fiso = 10e6
 set iso_vin = 1000
 set iso_vtest = 1000
+let rsource_vin = 100
+let rsource_vtest = 50
+set levels = ( 0.68 0.72 0.76 0.80 0.84 0.88 0.92 0.96 1.00 1.04 1.08 1.12 )
 
 * ---- TEST levels ---------------------------------------------------------------------------------
 op
@@ -74,57 +95,125 @@ let level = v(dvdd)
 set test_level = $&level
 
 * ---- on-resistance against VX, both modes --------------------------------------------------------
-* Each analysis starts from no plots, so a failed one leaves no old vectors behind to read.
+* Each analysis starts from no plots, so a failed one leaves no old vectors behind to read. Ron is
+* kept at each load level, interpolated along the sweep, for the delay spread.
 foreach mode 0 1
   let select = $mode * $test_level
   alter vtest dc = $&select
   alter iprobe dc = $&itest
   destroy all
   if $mode = 0
-    dc vvin 0.665 1.14 0.0025
+    dc vvin 0.565 1.235 0.0025
     let drop = v(vin) - v(vx)
   else
-    dc vvtest 0.665 1.14 0.0025
+    dc vvtest 0.565 1.235 0.0025
     let drop = v(vtest) - v(vx)
   end
   * A gate that never conducts leaves VX outside the range, and an empty range would read 0 Ohm.
-  if vecmin(v(vx)) > 0.68 | vecmax(v(vx)) < 1.12
-    echo "Error: mux: VX did not cover 0.68 to 1.12 V with TEST = $mode"
+  if vecmin(v(vx)) > 0.58 | vecmax(v(vx)) < 1.22
+    echo "Error: mux: VX did not cover 0.58 to 1.22 V with TEST = $mode"
   end
   let inside = (v(vx) ge 0.68) and (v(vx) le 1.12)
   let ron = drop / itest
   let worst = vecmax(ron * inside) / 1e3
+  set ron_at = ( )
+  foreach level $levels
+    let below = v(vx) lt $level
+    let index = mean(below) * length(below)
+    * After the error line, index 1 keeps the arithmetic below defined.
+    if index < 1 | index > length(below) - 1
+      echo "Error: mux: VX did not reach $level V with TEST = $mode"
+      let index = 1
+    end
+    let step = v(vx)[index] - v(vx)[index - 1]
+    let at = ron[index - 1] + (ron[index] - ron[index - 1]) * ($level - v(vx)[index - 1]) / step
+    set ron_at = ( $ron_at $&at )
+  end
   if $mode = 0
     set ron_vin = $&worst
+    set ron_vin_at = ( $ron_at )
     wrdata mux_ron_vin.txt v(vx) ron
   else
     set ron_vtest = $&worst
+    set ron_vtest_at = ( $ron_at )
     wrdata mux_ron_vtest.txt v(vx) ron
   end
 end
 alter iprobe dc = 0
 
-* ---- VX load against VX at 10 MHz, VIN selected --------------------------------------------------
-alter vtest dc = 0
-alter vvtest dc = 0.9
+* ---- VX load against VX at 10 MHz, and the delay spread ------------------------------------------
+* The load is taken in each mode, because the selected pin shows VX its own capacitance through the
+* divider of Ron and the source resistance, which differs between the inputs.
 alter iprobe acmag = 1
 set vx_load_min = 1e9
 set vx_load_max = 0
-echo "vx_v load_pf" > mux_load.txt
-foreach level 0.68 0.72 0.76 0.80 0.84 0.88 0.92 0.96 1.00 1.04 1.08 1.12
-  alter vvin dc = $level
-  destroy all
-  ac lin 1 $&fiso $&fiso
-  let cvx = imag(-1 / v(vx)) / (2 * pi * fiso) * 1e12
-  if cvx < $vx_load_min
-    set vx_load_min = $&cvx
+foreach mode 0 1
+  let select = $mode * $test_level
+  alter vtest dc = $&select
+  alter vvin dc = 0.9
+  alter vvtest dc = 0.9
+  set tau_min = 1e9
+  set tau_max = 0
+  set count = 0
+  set loads = ( )
+  foreach level $levels
+    let next = $count + 1
+    set count = $&next
+    if $mode = 0
+      alter vvin dc = $level
+    else
+      alter vvtest dc = $level
+    end
+    destroy all
+    ac lin 1 $&fiso $&fiso
+    let cvx = imag(-1 / v(vx)) / (2 * pi * fiso) * 1e12
+    if cvx < $vx_load_min
+      set vx_load_min = $&cvx
+    end
+    if cvx > $vx_load_max
+      set vx_load_max = $&cvx
+    end
+    set loads = ( $loads $&cvx )
+
+    * tau = (R_source + Ron) x C_VX in ns
+    if $mode = 0
+      let source = rsource_vin + $ron_vin_at[$count]
+    else
+      let source = rsource_vtest + $ron_vtest_at[$count]
+    end
+    let tau = source * cvx * 1e-3
+    let sane = (tau gt 0) and (tau lt 100)
+    if sane = 0
+      echo "Error: mux: no VX time constant at $level V with TEST = $mode"
+    end
+    if tau < $tau_min
+      set tau_min = $&tau
+    end
+    if tau > $tau_max
+      set tau_max = $&tau
+    end
   end
-  if cvx > $vx_load_max
-    set vx_load_max = $&cvx
+  let spread = $tau_max - $tau_min
+  if $mode = 0
+    set spread_vin = $&spread
+    set loads_vin = ( $loads )
+  else
+    set spread_vtest = $&spread
+    set loads_vtest = ( $loads )
   end
-  echo "$level $&cvx" >> mux_load.txt
 end
 alter iprobe acmag = 0
+
+* ---- datasheet table: impedance behind VX and its load in each mode ------------------------------
+echo "vx_v source_vin_ohm load_vin_pf source_vtest_ohm load_vtest_pf" > mux_vx.txt
+set count = 0
+foreach level $levels
+  let next = $count + 1
+  set count = $&next
+  let source_vin = rsource_vin + $ron_vin_at[$count]
+  let source_vtest = rsource_vtest + $ron_vtest_at[$count]
+  echo "$level $&source_vin $loads_vin[$count] $&source_vtest $loads_vtest[$count]" >> mux_vx.txt
+end
 
 * ---- isolation of the deselected input at 10 MHz -------------------------------------------------
 * The selected input sits at both ends and the middle of the range, the deselected one at both
@@ -210,6 +299,13 @@ echo "vx_load_max_pf = $vx_load_max"
 echo "delay_vin_ns = $delay_vin"
 echo "delay_vtest_ns = $delay_vtest"
 echo "delay_ns = $&delay"
+let spread = $spread_vin
+if $spread_vtest > $spread_vin
+  let spread = $spread_vtest
+end
+echo "delay_spread_vin_ns = $spread_vin"
+echo "delay_spread_vtest_ns = $spread_vtest"
+echo "delay_spread_ns = $&spread"
 .include benches/cpu.inc
 .endc
 .end

@@ -17,7 +17,7 @@ Vtap8     tap8    0 {vrefb + 7.5  * (vreft - vrefb) / 16}
 Vtap15    tap15   0 {vrefb + 14.5 * (vreft - vrefb) / 16}
 
 * ---- inputs through the mux and ladder source resistances --------------------------------------
-Vvx       vxsrc   0 dc 0.9 ac 0.5
+Vvx       vxsrc   0 dc 0.9 ac 0.5 pulse(0.9 0.9 2n 100p 100p 10n 20n)
 Rvx       vxsrc   vx 1k
 Vtap      tapsrc  0 dc 0.9 ac 0.5 180
 Rtap      tapsrc  tap 2k
@@ -102,6 +102,81 @@ foreach vt $taps
   end
 end
 
+* ---- overrange, VX 100 mV outside the window ---------------------------------------------------
+* VX at 1.20 V steers the whole tail into the VX-side device and lifts its source with VX, and VX
+* at 0.60 V does the same to the tap-side device. The margin is vds - vdsat, and a negative margin
+* is the depth into triode.
+alter vtap dc = $taps[3]
+alter vvx dc = 1.2
+op
+let margin = v(outn) - v(xpreamp.tail) - @m.xpreamp.xminp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set margin_high = $&margin
+alter vtap dc = $taps[1]
+alter vvx dc = 0.6
+op
+let margin = v(outp) - v(xpreamp.tail) - @m.xpreamp.xminn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set margin_low = $&margin
+let margin = $margin_high * 1e3
+if $margin_low < $margin_high
+  let margin = $margin_low * 1e3
+end
+set overrange_margin_mv = $&margin
+
+* ---- recovery, step to 0.1 LSB on the far side of T15 and of T1 -------------------------------
+* Each step starts either at the overrange level or 1 LSB from the tap, and the output must reach
+* its new sign. The difference of the two times is what the triode state adds.
+setplot const
+let lsb = ($taps[3] - $taps[1]) / 14
+let tap_level = vector(4)
+let start_level = vector(4)
+let final_level = vector(4)
+let tap_level[0] = $taps[3]
+let tap_level[1] = $taps[3]
+let tap_level[2] = $taps[1]
+let tap_level[3] = $taps[1]
+let start_level[0] = 1.2
+let start_level[1] = $taps[3] + lsb
+let start_level[2] = 0.6
+let start_level[3] = $taps[1] - lsb
+let final_level[0] = $taps[3] - 0.1 * lsb
+let final_level[1] = final_level[0]
+let final_level[2] = $taps[1] + 0.1 * lsb
+let final_level[3] = final_level[2]
+let recovery = vector(4)
+let case = 0
+while case < 4
+  let level = tap_level[case]
+  alter vtap dc = $&level
+  let from = start_level[case]
+  let to = final_level[case]
+  alter @vvx[pulse] = [ $&from $&to 2n 100p 100p 10n 20n ]
+  tran 5p 8n
+  set step_plot = $curplot
+  let vdiff = v(outp) - v(outn)
+  let crossing = -1
+  meas tran crossing when vdiff=0 cross=1 from=2n
+  set crossing = $&crossing
+  setplot const
+  if $crossing < 0
+    echo "Error: preamp: the output did not reach its new sign after the step of case $&case"
+    set failed = 1
+  end
+  let recovery[case] = ($crossing - 2e-9) * 1e9
+  destroy $step_plot
+  let case = case + 1
+end
+let overrange_ns = recovery[0]
+if recovery[2] > overrange_ns
+  let overrange_ns = recovery[2]
+end
+let step_ns = recovery[1]
+if recovery[3] > step_ns
+  let step_ns = recovery[3]
+end
+set recovery_ns = $&overrange_ns
+set step_ns = $&step_ns
+alter @vvx[pulse] = [ 0.9 0.9 2n 100p 100p 10n 20n ]
+
 * ---- input offset at T8 ------------------------------------------------------------------------
 alter vtap dc = $taps[2]
 let sweep_low = $taps[2] - 0.02
@@ -144,6 +219,11 @@ echo "cin_vx0p8_ff = $cin[2]"
 echo "cin_vx0p9_ff = $cin[3]"
 echo "cin_vx1p0_ff = $cin[4]"
 echo "cin_vx1p1_ff = $cin[5]"
+echo "overrange_margin_mv = $overrange_margin_mv"
+if $failed = 0
+  echo "overrange_recovery_ns = $recovery_ns"
+  echo "step_recovery_ns = $step_ns"
+end
 .include benches/cpu.inc
 .endc
 .end

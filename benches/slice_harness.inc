@@ -9,13 +9,13 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ---- tap under test ----------------------------------------------------------------------------
-* The deck sets tap_index. The tap resistances are those of the 32-unit ladder of 123 Ohm units,
+* The deck sets tap_index. The tap resistances are those of the 32-unit ladder of 62.5 Ohm units,
 * tap k being (2k - 1) units from VREFB.
 .param lsb       = {(vreft - vrefb) / 16}
 .param tap       = {vrefb + (tap_index - 0.5) * lsb}
-.param rtap      = {123 * (2 * tap_index - 1) * (33 - 2 * tap_index) / 32}
-.param rtap_lo   = {123 * (2 * tap_index - 3) * (35 - 2 * tap_index) / 32}
-.param rtap_hi   = {123 * (2 * tap_index + 1) * (31 - 2 * tap_index) / 32}
+.param rtap      = {62.5 * (2 * tap_index - 1) * (33 - 2 * tap_index) / 32}
+.param rtap_lo   = {62.5 * (2 * tap_index - 3) * (35 - 2 * tap_index) / 32}
+.param rtap_hi   = {62.5 * (2 * tap_index + 1) * (31 - 2 * tap_index) / 32}
 
 * history -1 starts from VREFB, +1 from VREFT; delta is the probe's VX against the tap
 .param history   = -1

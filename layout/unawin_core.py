@@ -26,12 +26,13 @@ GDS_DIR = ROOT / "build" / "gds"
 NAME = "unawin_core"
 
 # ------------------------------------------------------------------------------------------------
-# Ladder unit, two res_high_po w 5.73 l 3.13 in parallel, current along x
+# Ladder unit, four res_high_po w 5.73 l 3.13 in parallel, current along x
 # ------------------------------------------------------------------------------------------------
 
 UNIT_W     = 5.73          # widest the kit offers
 UNIT_L     = 3.13
-UNIT_H     = snap(2 * UNIT_W + dev.RES_SPACE)
+BODIES     = 4             # as in unawin_ladder
+UNIT_H     = snap(BODIES * UNIT_W + (BODIES - 1) * dev.RES_SPACE)
 UNIT_PITCH = snap(UNIT_L + 2 * dev.RES_HEAD + dev.RES_SPACE)
 ROW        = ["dummylo", "joinlo", "lsba", "lsbb", "joinhi", "dummyhi"]
 
@@ -49,7 +50,7 @@ LO_X       = snap(RING + CHANNEL)
 HI_X       = snap(WIDTH - RING - CHANNEL)      # outer edge of the mirrored preamp
 
 LADDER_Y   = snap(RING + 0.80)                 # resistor body, bottom edge
-ROW_Y      = snap(LADDER_Y + UNIT_W)           # ladder wires, on the met1 joining the heads
+ROW_Y      = snap(LADDER_Y + UNIT_H / 2)       # ladder wires, on the met1 joining the heads
 TAP_Y      = snap(LADDER_Y + UNIT_H + 0.46)
 VX_Y       = snap(TAP_Y + 0.80)
 NBIAS_Y    = snap(TAP_Y + 1.60)
@@ -130,9 +131,10 @@ class Placed:
 # ------------------------------------------------------------------------------------------------
 
 def parallel_unit(cell, x, metal):
-    """Two bodies stacked from LADDER_Y, their heads joined in li and, with metal, in met1."""
-    lower, upper = (dev.res_high_po(cell, x, LADDER_Y + index * (UNIT_W + dev.RES_SPACE), UNIT_W,
-                                    UNIT_L, implants=False, metal=metal) for index in range(2))
+    """BODIES bodies stacked from LADDER_Y, their heads joined in li and, with metal, in met1."""
+    stack = [dev.res_high_po(cell, x, LADDER_Y + index * (UNIT_W + dev.RES_SPACE), UNIT_W, UNIT_L,
+                             implants=False, metal=metal) for index in range(BODIES)]
+    lower, upper = stack[0], stack[-1]
 
     def join(layer, a, b):
         return rect(cell, layer, a[0], a[1], a[2], b[3])

@@ -254,9 +254,10 @@ def test_unknown_draw_dynamics_setting_fails(tmp_path, monkeypatch, capsys):
 def test_draw_parameters_run_the_load_and_noise_decks_alone(tmp_path, monkeypatch):
     # C(VX) from the load deck at T8 (0.9 V, 1500 fF) goes into the noise estimate.
     decks, loads = [], []
-    load_log = "".join(f"load_v_{k} = {0.66 + 0.04 * (k - 1):.2f}\n"
-                       f"load_rise_ff_{k} = {1100 + 500 * (k == 7)}\n"
-                       f"load_fall_ff_{k} = {900 + 500 * (k == 7)}\n" for k in range(1, 14))
+    load_log = "".join(f"load_v_{k} = {0.58 + 0.04 * (k - 1):.2f}\n"
+                       f"load_rise_ff_{k} = {1100 + 500 * (k == 9)}\n"
+                       f"load_fall_ff_{k} = {900 + 500 * (k == 9)}\n"
+                       for k in range(1, model_parameters.POLE_POINTS + 1))
 
     def run_deck(deck):
         decks.append(deck.stem)

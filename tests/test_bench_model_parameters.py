@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -76,9 +77,11 @@ def test_latch_without_input_device_fails(tmp_path):
 
 
 def test_array_deck_has_fewer_steps_and_the_decision_probe():
+    own = (Path(mp.__file__).parent / "array.sp").read_text()
+    assert "set search_steps = 5\n" not in own
     text = mp.array_deck(5)
     assert "set search_steps = 5\n" in text
-    assert "set search_steps = 10" not in text
+    assert text.count("set search_steps = ") == 1
     assert text.index(".include benches/model/array_decision.inc") < text.index(".endc")
 
 
@@ -152,41 +155,57 @@ def load_log(levels, loads, falling=None):
     return "\n".join(lines) + "\n"
 
 
-LEVELS = [0.66 + 0.04 * k for k in range(13)]
+LEVELS = [0.58 + 0.04 * k for k in range(mp.POLE_POINTS)]
+COUNT = len(LEVELS)
 
 
 def test_pole_table_interpolates_each_gate_onto_the_load_levels():
-    vx = np.linspace(0.6, 1.2, 61)
+    vx = np.linspace(0.5, 1.3, 81)
     sweep_vin = (vx, 100 + 1000 * vx)
     sweep_vtest = (vx, 2000 - 1000 * vx)
-    params = mp.pole_table(load_log(LEVELS, [1000 + k for k in range(13)],
-                                    [900 + k for k in range(13)]), sweep_vin, sweep_vtest)
-    assert params["pole_v_4"] == pytest.approx(0.78)
-    assert params["ron_vin_ohm_4"] == pytest.approx(880.0)
-    assert params["ron_vtest_ohm_4"] == pytest.approx(1220.0)
-    assert params["cvx_rise_ff_13"] == 1012
-    assert params["cvx_fall_ff_13"] == 912
+    params = mp.pole_table(load_log(LEVELS, [1000 + k for k in range(COUNT)],
+                                    [900 + k for k in range(COUNT)]), sweep_vin, sweep_vtest)
+    assert params["pole_v_1"] == pytest.approx(0.58)
+    assert params[f"pole_v_{COUNT}"] == pytest.approx(1.22)
+    assert params["ron_vin_ohm_4"] == pytest.approx(800.0)
+    assert params["ron_vtest_ohm_4"] == pytest.approx(1300.0)
+    assert params[f"cvx_rise_ff_{COUNT}"] == 1000 + COUNT - 1
+    assert params[f"cvx_fall_ff_{COUNT}"] == 900 + COUNT - 1
+
+
+def test_load_deck_levels_match_the_reader_and_the_sweeps_cover_them():
+    load = (mp.DECKS / "vx_load.sp").read_text()
+    levels = [float(word) for word in re.search(r"(?m)^foreach level (.+)$", load)[1].split()]
+    assert len(levels) == mp.POLE_POINTS
+    assert levels[0] == pytest.approx(0.58) and levels[-1] == pytest.approx(1.22)
+    ramp = [mp.spice_number(word) for word in
+            re.search(r"(?m)^Vvin\s.*pwl\(([^)]*)\)", load)[1].split()[1::2]]
+    assert min(ramp) < levels[0] and max(ramp) > levels[-1]
+    sweeps = re.findall(r"(?m)^\s*dc vv\w+ (\S+) (\S+) \S+$", (mp.DECKS / "mux_ron.sp").read_text())
+    assert len(sweeps) == 2
+    for low, high in sweeps:
+        assert float(low) < levels[0] and float(high) > levels[-1]
 
 
 def test_pole_sweep_short_of_the_levels_fails():
-    vx = np.linspace(0.7, 1.2, 51)
+    vx = np.linspace(0.62, 1.3, 69)
     with pytest.raises(ModelError, match="short of"):
-        mp.pole_table(load_log(LEVELS, [1000] * 13), (vx, vx * 0 + 500), (vx, vx * 0 + 500))
+        mp.pole_table(load_log(LEVELS, [1000] * COUNT), (vx, vx * 0 + 500), (vx, vx * 0 + 500))
 
 
 @pytest.mark.parametrize("direction", ["rising", "falling"])
 def test_pole_with_negative_load_fails(direction):
-    vx = np.linspace(0.6, 1.2, 61)
-    loads = [1000] * 12 + [-5]
-    log = load_log(LEVELS, loads, [1000] * 13) if direction == "rising" else \
-        load_log(LEVELS, [1000] * 13, loads)
+    vx = np.linspace(0.5, 1.3, 81)
+    loads = [1000] * (COUNT - 1) + [-5]
+    log = load_log(LEVELS, loads, [1000] * COUNT) if direction == "rising" else \
+        load_log(LEVELS, [1000] * COUNT, loads)
     with pytest.raises(ModelError, match=f"{direction} load"):
         mp.pole_table(log, (vx, vx * 0 + 500), (vx, vx * 0 + 500))
 
 
 def test_load_log_without_the_falling_ramp_fails():
-    vx = np.linspace(0.6, 1.2, 61)
-    log = "".join(line + "\n" for line in load_log(LEVELS, [1000] * 13).split("\n")
+    vx = np.linspace(0.5, 1.3, 81)
+    log = "".join(line + "\n" for line in load_log(LEVELS, [1000] * COUNT).split("\n")
                   if not line.startswith("load_fall_ff_5 "))
     with pytest.raises(ModelError, match="load_fall_ff_5"):
         mp.pole_table(log, (vx, vx * 0 + 500), (vx, vx * 0 + 500))

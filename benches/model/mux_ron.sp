@@ -33,11 +33,11 @@ foreach mode 0 1
   alter vtest dc = $&select
   destroy all
   if $mode = 0
-    dc vvin 0.62 1.18 0.01
+    dc vvin 0.56 1.24 0.01
     let ron = (v(vin) - v(vx)) / 10e-6
     wrdata mux_ron_vin.txt v(vx) ron
   else
-    dc vvtest 0.62 1.18 0.01
+    dc vvtest 0.56 1.24 0.01
     let ron = (v(vtest) - v(vx)) / 10e-6
     wrdata mux_ron_vtest.txt v(vx) ron
   end

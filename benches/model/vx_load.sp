@@ -3,7 +3,7 @@ UNAWIN VX load against VX
 * vx_load.sp                   VX load of the whole converter against VX
 * ------------------------------------------------------------------------------------------------
 * The converter is unawin_adc with VX brought out as a port (unawin_adc_vx, written by the bench
-* from unawin_adc), so VX carries the mux, the fifteen slices on the real ladder and the 40 fF
+* from unawin_adc), so VX carries the mux, the fifteen slices on the real ladder and the 121 fF
 * wire. CLK is held low, the latches' state between decisions.
 *
 * VIN ramps up through the window and back down, and C = I(VIN) / (dV(VX)/dt), the load that the
@@ -30,10 +30,13 @@ Xtest2    test_b   0 0 dvdd dvdd test   sky130_fd_sc_hd__inv_2
 
 * ---- VIN ramps through the harness source resistance -------------------------------------------
 * 57.8 mV/ns, the dynamic bench's record near fs/2 at its steepest, where the delay matters. The
-* load that a falling VX meets is up to a fifth under the rising one at the top of the window
-* (ss_n40C_1v62), so each direction has its own table. Ramps at 10 mV/ns read up to 2 % more rising and 8 % more falling
-* mid-window.
-Vvin      vin_src     0  pwl(0 0.62 5n 0.62 14.689n 1.18 24.689n 1.18 34.378n 0.62)
+* load that a falling VX meets is up to an eighth under the rising one at the top of the window
+* (ss_n40C_1v62), so each direction has its own table. Ramps at 10 mV/ns read up to 2 % more
+* rising and 8 % more falling mid-window.
+* The ramp turns 40 mV beyond the outer levels. The falling loads at the top depend on how far VX
+* went past them (1.18 V reads 5 % more at ss_n40C_1v62 with the turn 40 mV higher), while from
+* 0.62 to 1.06 V the turn moves no load by more than 1 %.
+Vvin      vin_src     0  pwl(0 0.54 5n 0.54 17.457n 1.26 27.457n 1.26 39.914n 0.54)
 Vvtest    vtest_src   0  0.9
 Rvin      vin_src     vin    {rsource_vin}
 Rvtest    vtest_src   vtest  {rsource_vtest}
@@ -45,10 +48,10 @@ Xadc vin vtest test vreft vrefb ibias clk
 .control
 set num_threads=1
 save v(vx) i(vvin)
-tran 200p 36n
+tran 200p 41.5n
 let load_ff = -i(vvin) / deriv(v(vx)) * 1e15
 set count = 0
-foreach level 0.66 0.70 0.74 0.78 0.82 0.86 0.90 0.94 0.98 1.02 1.06 1.10 1.14
+foreach level 0.58 0.62 0.66 0.70 0.74 0.78 0.82 0.86 0.90 0.94 0.98 1.02 1.06 1.10 1.14 1.18 1.22
   let next = $count + 1
   set count = $&next
   meas tran at_rise when v(vx)=$level rise=1
