@@ -40,19 +40,23 @@ Xadc vin vtest test vreft vrefb ibias clk
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 avdd 0 unawin_adc
 
 * ---- thermometer loads: capture flop inputs ----------------------------------------------------
-* clocked on the falling edge, as the encoder captures
-Xload1  clk_n q1  0 0 dvdd dvdd load_q1  sky130_fd_sc_hd__dfxtp_1
-Xload2  clk_n q2  0 0 dvdd dvdd load_q2  sky130_fd_sc_hd__dfxtp_1
-Xload3  clk_n q3  0 0 dvdd dvdd load_q3  sky130_fd_sc_hd__dfxtp_1
-Xload4  clk_n q4  0 0 dvdd dvdd load_q4  sky130_fd_sc_hd__dfxtp_1
-Xload5  clk_n q5  0 0 dvdd dvdd load_q5  sky130_fd_sc_hd__dfxtp_1
-Xload6  clk_n q6  0 0 dvdd dvdd load_q6  sky130_fd_sc_hd__dfxtp_1
-Xload7  clk_n q7  0 0 dvdd dvdd load_q7  sky130_fd_sc_hd__dfxtp_1
-Xload8  clk_n q8  0 0 dvdd dvdd load_q8  sky130_fd_sc_hd__dfxtp_1
-Xload9  clk_n q9  0 0 dvdd dvdd load_q9  sky130_fd_sc_hd__dfxtp_1
-Xload10 clk_n q10 0 0 dvdd dvdd load_q10 sky130_fd_sc_hd__dfxtp_1
-Xload11 clk_n q11 0 0 dvdd dvdd load_q11 sky130_fd_sc_hd__dfxtp_1
-Xload12 clk_n q12 0 0 dvdd dvdd load_q12 sky130_fd_sc_hd__dfxtp_1
-Xload13 clk_n q13 0 0 dvdd dvdd load_q13 sky130_fd_sc_hd__dfxtp_1
-Xload14 clk_n q14 0 0 dvdd dvdd load_q14 sky130_fd_sc_hd__dfxtp_1
-Xload15 clk_n q15 0 0 dvdd dvdd load_q15 sky130_fd_sc_hd__dfxtp_1
+* Each capture flop is the load that the kit's Liberty gives its pins (sky130_fd_sc_hd__dfxtp_1 at
+* tt_025C_1v80: D 1.678 fF, CLK 1.794 fF, fifteen of them on clk_n). The flops' own transistors
+* toggled at every clock edge and took about a third of the converter's CPU, while the encoder's
+* capture is co-simulated.
+Cflop1   q1   0 1.678f
+Cflop2   q2   0 1.678f
+Cflop3   q3   0 1.678f
+Cflop4   q4   0 1.678f
+Cflop5   q5   0 1.678f
+Cflop6   q6   0 1.678f
+Cflop7   q7   0 1.678f
+Cflop8   q8   0 1.678f
+Cflop9   q9   0 1.678f
+Cflop10  q10  0 1.678f
+Cflop11  q11  0 1.678f
+Cflop12  q12  0 1.678f
+Cflop13  q13  0 1.678f
+Cflop14  q14  0 1.678f
+Cflop15  q15  0 1.678f
+Cflop_clk clk_n 0 26.91f

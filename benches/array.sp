@@ -111,7 +111,7 @@ Cvx13  vx13 0 3f
 Cvx14  vx14 0 3f
 Cvx15  vx15 0 3f
 
-* ---- slices and their capture flops ------------------------------------------------------------
+* ---- slices ------------------------------------------------------------------------------------
 Xslice1  vx1  t1  clk nbias q1  qb1  avdd 0 unawin_slice
 Xslice2  vx2  t2  clk nbias q2  qb2  avdd 0 unawin_slice
 Xslice3  vx3  t3  clk nbias q3  qb3  avdd 0 unawin_slice
@@ -128,21 +128,23 @@ Xslice13 vx13 t13 clk nbias q13 qb13 avdd 0 unawin_slice
 Xslice14 vx14 t14 clk nbias q14 qb14 avdd 0 unawin_slice
 Xslice15 vx15 t15 clk nbias q15 qb15 avdd 0 unawin_slice
 
-Xcap1    clk_n q1  0 0 dvdd dvdd cap1  sky130_fd_sc_hd__dfxtp_1
-Xcap2    clk_n q2  0 0 dvdd dvdd cap2  sky130_fd_sc_hd__dfxtp_1
-Xcap3    clk_n q3  0 0 dvdd dvdd cap3  sky130_fd_sc_hd__dfxtp_1
-Xcap4    clk_n q4  0 0 dvdd dvdd cap4  sky130_fd_sc_hd__dfxtp_1
-Xcap5    clk_n q5  0 0 dvdd dvdd cap5  sky130_fd_sc_hd__dfxtp_1
-Xcap6    clk_n q6  0 0 dvdd dvdd cap6  sky130_fd_sc_hd__dfxtp_1
-Xcap7    clk_n q7  0 0 dvdd dvdd cap7  sky130_fd_sc_hd__dfxtp_1
-Xcap8    clk_n q8  0 0 dvdd dvdd cap8  sky130_fd_sc_hd__dfxtp_1
-Xcap9    clk_n q9  0 0 dvdd dvdd cap9  sky130_fd_sc_hd__dfxtp_1
-Xcap10   clk_n q10 0 0 dvdd dvdd cap10 sky130_fd_sc_hd__dfxtp_1
-Xcap11   clk_n q11 0 0 dvdd dvdd cap11 sky130_fd_sc_hd__dfxtp_1
-Xcap12   clk_n q12 0 0 dvdd dvdd cap12 sky130_fd_sc_hd__dfxtp_1
-Xcap13   clk_n q13 0 0 dvdd dvdd cap13 sky130_fd_sc_hd__dfxtp_1
-Xcap14   clk_n q14 0 0 dvdd dvdd cap14 sky130_fd_sc_hd__dfxtp_1
-Xcap15   clk_n q15 0 0 dvdd dvdd cap15 sky130_fd_sc_hd__dfxtp_1
+* ---- capture flop inputs, as the kit's Liberty gives their pins (D 1.678 fF, CLK 1.794 fF) -----
+Cflop1   q1   0 1.678f
+Cflop2   q2   0 1.678f
+Cflop3   q3   0 1.678f
+Cflop4   q4   0 1.678f
+Cflop5   q5   0 1.678f
+Cflop6   q6   0 1.678f
+Cflop7   q7   0 1.678f
+Cflop8   q8   0 1.678f
+Cflop9   q9   0 1.678f
+Cflop10  q10  0 1.678f
+Cflop11  q11  0 1.678f
+Cflop12  q12  0 1.678f
+Cflop13  q13  0 1.678f
+Cflop14  q14  0 1.678f
+Cflop15  q15  0 1.678f
+Cflop_clk clk_n 0 26.91f
 
 .control
 set num_threads=1

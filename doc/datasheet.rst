@@ -356,14 +356,43 @@ The ladder is mid-tread. Threshold k (k = 1 to 15) lies at VREFB + (k - 0.5) LSB
 PWM loop sits inside one code (the zero-error bin) and the loop does not limit-cycle on a
 threshold. Codes 0 and 15 are open; code 0 is half an LSB wide inside the window.
 
-The ladder is 32 equal units of half an LSB, each two res_high_po of 5.73 um by 3.13 um in
-parallel (125 Ohm at tt and 27 C, 4 kOhm in all): one unit below T1, two between taps and three
-above T15. The head
-resistance is a fixed share of each unit, so the tap ratios hold over corners and temperature.
-VX reaches the comparators through the mux, whose selected gate has at most 0.63 kOhm over 0.68 to
-1.12 V (mux bench at ss_n40C_1v62, schematic). The fifteen preamp inputs, the mux and the VX wire
-load VX with 1.3 to 1.8 pF, which changes with VX (model bench at the nominal draw of
-ss_n40C_1v62, extracted slices). Both figures are from the run of section 3.
+The ladder is 32 equal units of half an LSB, each four res_high_po of 5.73 um by 3.13 um in
+parallel (62.5 Ohm at tt and 27 C, 2.00 kOhm in all): one unit below T1, two between taps and three
+above T15. The head resistance is a fixed share of each unit, so the tap ratios hold over corners
+and temperature. The ladder's resistance end to end is listed below (DC deck of the schematic
+ladder, design notes 14.1). The reference current is (VREFT - VREFB) / (R + 2 Rs) for sources of
+Rs each, 196 uA at tt_027C_1v80 with the 20 Ohm sources of the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Process and resistors
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 1957 Ohm
+     - 2000 Ohm
+     - 2094 Ohm
+   * - ss, resistors high
+     - 2217 Ohm
+     - 2267 Ohm
+     - 2374 Ohm
+   * - ff, resistors low
+     - 1682 Ohm
+     - 1719 Ohm
+     - 1799 Ohm
+
+The reference sources' own impedance Rs shrinks the window, because VREFT's pin falls and VREFB's
+rises by Rs times the reference current. T1 then moves from VREFB + 0.5 LSB of the sources' values
+by 15 Rs / (R + 2 Rs) LSB, 0.0072 LSB an Ohm at tt_027C_1v80 and 0.0085 LSB an Ohm at
+ff_n40C_1v98, where the ladder is least. To hold that gain error at T1 under 0.15 LSB, each
+reference must stay under about R / 98, that is 17 Ohm at ff_n40C_1v98. The benches' 20 Ohm
+sources give 0.124 to 0.174 LSB over the four corners. Every threshold row of section 3 is referred to the ladder's own pins, so it does not
+include this error.
+
+MUX_PLACEHOLDER
 
 5. Typical performance curves
 -----------------------------

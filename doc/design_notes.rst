@@ -928,3 +928,314 @@ from the schematic, unless the entry says otherwise.
    network's benches, the drawn macro and the five-bit variant, so each of them must win its CPU
    back first. The largest candidates are the ramp (one corner alone costs 5 CPU-minutes), the
    model bench's 31 array decks (about 45 CPU-seconds each) and the offset bench's 80 runs.
+
+   For the input network's benches (section 14) two searches were shortened further. Each was
+   run before and after on the tree of commit 4003131 with ``signoff sim`` at the nominal draw,
+   both at once and at a load average between 4 and 15.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 42 18 18
+
+      * - Bench
+        - Change
+        - Figure before and after
+        - CPU-s a run, before and after
+      * - array
+        - seven halvings where there were ten, leaving 0.31 mV (0.0125 LSB) against 0.04 mV
+        - threshold_error 0.0260 and 0.0316 LSB (tt), 0.0103 and 0.0064 LSB (ss_n40C_1v62)
+        - 65 and 43 (tt), 60 and 40 (ss_n40C_1v62)
+      * - offset, and offset_schematic on the same deck
+        - seven halvings where there were nine, leaving 0.31 mV against 0.08 mV
+        - four draws at tt read 1.84, -5.59, 0.66 and 1.37 mV before and 1.72, -5.47, 0.78 and
+          1.41 mV after
+        - 8.6 and 6.6 (tt)
+
+   The clean-clone run of .ci/run at commit 1577d76, with the two overrange benches, summed to
+   175.5 CPU-minutes in its runs' own cpu_s (the overrange benches 29.2, the model 34.9, the
+   dynamic bench 21.7 and the ramp 20.8), against the 150 of the aim. Run alone, a converter deck
+   of 20 clock cycles at tt_027C_1v80 took 77.3 CPU-seconds with the fifteen capture flops of
+   the kit's netlist on the thermometer and 47.3 without them: the flops' transistors toggle at
+   every clock edge, while the encoder that they stand for is co-simulated. The flops of
+   benches/adc_harness.inc and benches/array.sp are now the loads that the kit's Liberty gives
+   their pins, 1.678 fF on each thermometer line and 1.794 fF for each CLK on clk_n, and the
+   same deck took 49.4 CPU-seconds with the same codes as with the flops. The runs below are
+   ``signoff sim`` at the nominal draw, before in the clean-clone run at commit 1577d76 (load
+   average about 8) and after on the next commit with the machine otherwise idle.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 40 30
+
+      * - Bench, corner
+        - Figure before and after
+        - CPU-s a run, before and after
+      * - array, tt_027C_1v80
+        - threshold_error 0.03186 and 0.03204 LSB
+        - 38.6 and 31.1
+      * - centres, tt_027C_1v80
+        - 0 and 0 wrong codes
+        - 59.8 and 41.5
+      * - kickback, ss_125C_1v62
+        - kick_residual 0.01379 and 0.01379 LSB
+        - 57.8 and 42.4
+      * - power, tt_027C_1v80
+        - 1.9271 and 1.9279 mW
+        - 44.6 and 27.4
+      * - thresholds, tt_027C_1v80
+        - threshold_agreement 0.0408 and 0.0204 LSB, one transition moving by the bench's
+          0.5 mV step
+        - 715 and 459
+      * - overrange_count, tt_027C_1v80
+        - 0 and 0 wrong codes
+        - 432 and 235
+
+14. Input network at the slow corner
+------------------------------------
+
+14.1 Ladder at 2 kOhm
+   The 4 kOhm ladder dragged the middle tap by 0.39 ns rising and 0.59 ns falling behind a 60
+   mV/ns VX ramp at ss_n40C_1v62, through the fifteen preamplifier inputs (about 49 fF each) on
+   its taps, and after a full-scale step the taps settled with the same time constant. Each
+   half-LSB unit now holds four 5.73 um by 3.13 um res_high_po in parallel where it held two, so
+   the ladder is 2.00 kOhm at tt_027C_1v80. analog/ladder_netlist.py writes
+   analog/unawin_ladder.spice, and the drawn core, its schematic, benches/core_trip.sp and the tap
+   resistances of benches/slice_harness.inc carry the same units.
+
+   The value was chosen from the sweep below, run in scratch copies of commit 4003131 with the
+   body count changed and the narrow mux of that commit. The drag is the model bench's tap_drag
+   deck (T8, 60 mV/ns ramps), the kick residual is the kickback bench, and the reference
+   current and the resistances are a DC deck of the ladder alone between 20 Ohm sources
+   (schematic). The T1 error is T1's shift against VREFB + 0.5 LSB of the sources' own values,
+   15 Rs / (R + 2 Rs) LSB, because the window loses twice the drop of one source.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 18 18 14 10 16 14
+
+      * - Bodies a unit
+        - T8 drag rise, fall at tt_027C_1v80 (ns)
+        - T8 drag rise, fall at ss_n40C_1v62 (ns)
+        - kick_residual at ss_125C_1v62 (LSB)
+        - I(VREFT) at tt (uA)
+        - R at tt, ss_125C_1v62, ff_n40C_1v98 (Ohm)
+        - T1 error at tt, ff (LSB)
+      * - 2 (as it was)
+        - 0.351, 0.511
+        - 0.393, 0.588
+        - 0.0380
+        - 99.0
+        - 4001, 4747, 3363
+        - 0.074, 0.088
+      * - 3
+        - 0.257, 0.354
+        - 0.288, 0.407
+        - 0.0169
+        - 147.8
+        - 2667, 3165, 2242
+        - 0.111, 0.131
+      * - 4 (chosen)
+        - 0.204, 0.271
+        - 0.228, 0.311
+        - 0.0099
+        - 196.0
+        - 2000, 2374, 1682
+        - 0.147, 0.174
+      * - 5
+        - 0.170, 0.220
+        - 0.190, 0.252
+        - 0.0107
+        - 243.9
+        - 1600, 1899, 1345
+        - 0.183, 0.217
+
+   Five bodies would take the ladder to 1.35 kOhm at ff_n40C_1v98, under the 1.5 kOhm floor, and
+   buy only 0.04 to 0.06 ns of drag and no kick residual. Four bodies put T1 0.124 to 0.174 LSB
+   from its ideal against the 20 Ohm sources' values (0.0072 LSB an Ohm of source at tt, 0.0085 at
+   ff_n40C_1v98). That gain error is the reference's and not the converter's: threshold_error is
+   referred to the ladder's own pins, and the datasheet states the source impedance that keeps
+   it under 0.15 LSB (about R / 98, 17 Ohm at ff_n40C_1v98). The overrange figure of 14.3 was
+   run on the chosen ladder only.
+
+   The drawn core was redrawn with four bodies a unit, 49.4 by 82.9 um. It passes DRC and LVS
+   (24 bodies of 5.73 by 3.13 um extracted), tests/test_layout_resistors.py compares every drawn
+   body and head with the schematic, and core_trip_error reads 0.039, 0.014, 0.012 and 0.055 LSB
+   at tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98 on the extracted core. The first
+   core_trip run failed at 0.336 LSB, because the bench still built the ladder outside the core
+   from units of two bodies, so the core's segment was half the resistance of the rest. The
+   bench's units now match. The fault long_ladder_unit now lengthens all four bodies of one unit
+   to 12.52 um, and the model bench on it read model_dnl_nominal 0.914 LSB at code 7.
+
+14.2 Mux four times wider
+   The mux's Ron peaked at 629 Ohm at VX = 0.86 V against about 170 Ohm at the window's ends at
+   ss_n40C_1v62, into a VX load that also peaks mid-window, so VX lagged most at the centre and a
+   fast input was distorted by a delay that moves with the code. The mux bench now loads VX as
+   unawin_adc does (79 fF of wire to AVSS and 2.8 fF to each of the fifteen taps, 121 fF in all,
+   where it had 40 fF), sweeps VX from 0.58 to 1.22 V, and prints the spread of (source + Ron) x
+   C_VX over 0.68 to 1.12 V behind 100 Ohm on VIN and 50 Ohm on VTEST, with C_VX from its own AC
+   load at the same levels. The row mux_delay_spread holds the worse input to 0.3 ns at
+   ss_n40C_1v62.
+
+   The landed mux read 0.866 ns on VIN (0.852 ns on VTEST) on this bench, and a copy three times
+   wider 0.353 ns, so both fail the row. The widths were swept at ss_n40C_1v62 on the 2 kOhm
+   ladder. The spread peaks at 0.88 V, where the pfet carries the current, so the pfet sets it.
+   Sixteen nfet fingers against 32 pfet fingers read 0.291 ns, 36 pfet fingers 0.270 ns, and more
+   nfet fingers only added load. The gates are now nfet_01v8_lvt 80 um (16 fingers) at 0.15 um
+   and pfet_01v8_lvt 180 um (36 fingers) at 0.35 um, which leaves 30 ps for the drawn wires. The
+   select inverters were scaled four times, so sel and selb follow TEST within 0.51 ns at
+   ss_n40C_1v62 (0.48 ns before). The old buffer on the new gates took 1.81 ns.
+
+   The runs below are ``signoff sim signoff/unawin.toml mux`` with the new bench, on commit 4003131
+   (4 kOhm ladder, narrow mux) and on the design of this section (schematic mux and ladder). The
+   ladder under the same mux moves the spread by under 5 ps.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 16 18 16 14 14
+
+      * - Run
+        - Ron peak, at VX
+        - VX load, VIN selected (pF)
+        - Spread, VIN and VTEST (ns)
+        - Isolation, VIN and VTEST (dB)
+        - VX delay, VIN and VTEST (ns)
+      * - before, ss_n40C_1v62
+        - 629 Ohm, 0.863 V
+        - 1.15 to 1.72
+        - 0.866, 0.852
+        - 126.3, 130.3
+        - 0.500, 0.421
+      * - before, tt_027C_1v80
+        - 196 Ohm, 1.112 V
+        - 1.14 to 1.73
+        - 0.134, 0.137
+        - 130.6, 133.6
+        - 0.195, 0.140
+      * - after, ss_n40C_1v62
+        - 145 Ohm, 0.860 V
+        - 1.67 to 2.07
+        - 0.270, 0.246
+        - 123.5, 125.2
+        - 0.203, 0.153
+      * - after, tt_027C_1v80
+        - 44 Ohm, 1.104 V
+        - 1.71 to 2.31
+        - 0.064, 0.048
+        - 124.5, 125.2
+        - 0.062, 0.056
+      * - after, ss_125C_1v62
+        - 72 Ohm, 0.941 V
+        - 1.96 to 2.31
+        - 0.094, 0.082
+        - 116.3, 113.9
+        - 0.152, 0.107
+      * - after, ff_n40C_1v98
+        - 18 Ohm, 1.119 V
+        - 1.76 to 2.31
+        - 0.054, 0.029
+        - 129.4, 130.2
+        - 0.024, 0.022
+
+   The wider gates add 0.35 to 0.55 pF to VX, which a user's sense network must drive. The model's
+   VX load and Ron decks (benches/model/vx_load.sp, mux_ron.sp) now cover 0.58 to 1.22 V at 17
+   levels. The falling load at the top of that table depends on how far above the window the ramp
+   turns (40 mV higher changes it by 8 % at 1.22 V at tt_027C_1v80), while from 0.62 to 1.06 V it
+   moves by under 1 %. The ramp keeps its 40 mV turn. The mux bench's sweeps converge only by gmin
+   stepping at each point, so the wider sweep costs about 16 CPU-seconds more at ss_n40C_1v62 and
+   68 more at ff_n40C_1v98. Its 2.5 mV step was kept, so Ron is resolved as before.
+
+14.3 Overrange recovery
+   A sample 100 mV outside the window steers every preamplifier fully and kicks the taps, and
+   the next sample near a threshold must still be decided as if it had no history.
+   benches/overrange.py runs the whole transistor converter (extracted slices, schematic ladder
+   and mux, the encoder in Icarus) through records in which each of the fifteen thresholds is
+   approached on the sample after an overrange sample, from above after 1.20 V and from below
+   after 0.60 V. Every approach follows exactly one overrange sample, which must read code 15 or
+   0, and the record opens with one sample at 0.9 V. The approach lies on the far side of the
+   slice's trip point from the array deck of the same corner and draw, by an offset o, so the
+   history pushes the slice towards the wrong code. The array deck runs first with seven
+   bisection steps, which leave each trip point within 0.16 mV (0.0065 LSB).
+
+   At ss_n40C_1v62 and ss_125C_1v62 the thirty cases share a bisection of o over 0 to 0.2 LSB
+   in two records of 61 samples. The first probe at 0.1 LSB decides the row's bar exactly, and
+   the second halves each bracket, so the printed shift is the upper end of a 0.05 LSB bracket. A
+   case wrong at both probes has shifted by at least 0.15 LSB and is printed at the edge, 0.2 LSB.
+   At tt_027C_1v80 and ff_n40C_1v98 one record of 121 samples places every case 0.1 LSB beyond
+   its trip point on the far side and again on the near side, and the wrong codes are counted.
+   The slow corners probe the far side alone, where the history pushes a slice towards the
+   wrong code. The near side is counted at tt_027C_1v80 and ff_n40C_1v98 only.
+
+   The converter runs with a 1 ns bound on the time step, because the latches' regeneration sets
+   the step near every edge. Against 200 ps it gave the same codes in every comparison (tt, far
+   side at 0.05 LSB after overrange; ss_125C_1v62 at 0.1 LSB), for 13 % less CPU at tt and 2.5 %
+   at ss_125C_1v62. Without an overrange sample, 3 of 30 approaches 0.02 LSB (0.5 mV) from the
+   array deck's trip points read wrong at tt_027C_1v80 (T1 to T3) at either step: the converter's
+   own static offset from the array deck, 0.5 to 1.2 mV, which the figure includes. A first
+   version bisected in three records (0.025 LSB), at 640 CPU-seconds a slow corner. Two records
+   keep the bar's verdict and cost about 420.
+
+   On the design as landed (commit 4003131) the converter failed both rows. With the three-record
+   bisection, 19 of the 30 cases at ss_n40C_1v62 and 23 at ss_125C_1v62 were still wrong at
+   0.175 LSB (worst slice 2 and slice 1 from above), and 15 codes were wrong at tt_027C_1v80, all
+   on the far side (from above at slices 2 to 11, from below at 9 to 13). ff_n40C_1v98 read none.
+   On the 2 kOhm ladder and the wide mux the same bisection read 0.075 LSB at ss_n40C_1v62 (slice
+   4 from above) and 0.100 LSB at ss_125C_1v62 (between 0.075 and 0.100 at slices 4 to 9 from
+   above and 10 to 12 from below), and tt_027C_1v80 read 0 of 60. The taps' settling after the
+   kick was therefore the cause, and the preamplifier was left as it is. ss_125C_1v62 meets the
+   bar with no margin at the bisection's resolution.
+
+   The preamp bench now shows the overrange state itself (schematic). Design review, section 5,
+   estimated the VX-side device about 49 mV into triode at 1.20 V and ss_125C_1v62. The bench
+   reads it 41.3 mV clear of triode there (vds 0.138 V against a vdsat of 0.096 V), so the
+   estimate was not borne out, and the state is the full steer of an ordinary overrange.
+   A step from 1.20 V to 0.1 LSB below T15 (or from 0.60 V to 0.1 LSB above T1) reaches the new
+   sign at the output in 2.68 ns at ss_125C_1v62, against 1.75 ns for the same step from 1 LSB
+   away (2.33 and 1.55 ns at tt_027C_1v80, 2.53 and 1.70 ns at ss_n40C_1v62, 2.06 and 1.39 ns at
+   ff_n40C_1v98).
+
+14.4 The long record near fs/2
+   On the dynamic bench's 76-sample record the SNDR near fs/2 moves by up to 0.5 dB with the
+   sampling phase alone, so ``make dynamic-long`` runs the same bench on 256 samples and 127
+   cycles (49.609 MHz) at ss_n40C_1v62 and prints the transistor converter's, the model's and an
+   ideal 4-bit quantizer's SNDR on the same instants. It takes about 1000 CPU-seconds and 4
+   minutes on 5 cores, and CI does not run it. Both runs below are ``make dynamic-long`` at the
+   nominal draw, on the extracted slices with the schematic ladder and mux.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 15 15
+
+      * - Design
+        - Converter (dB)
+        - Model (dB)
+        - Ideal (dB)
+        - Codes differing
+      * - as landed, commit 4003131
+        - 21.87
+        - 21.39
+        - 24.64
+        - 22 of 256
+      * - 2 kOhm ladder and wide mux, commit 8c98674
+        - 24.25
+        - 24.24
+        - 24.64
+        - 20 of 256
+
+14.6 A VX that stood still in the load deck
+   The first clean-clone run with the wider VX ramp lost draw 8 of the thirty at ss_n40C_1v62:
+   every load of benches/model/vx_load.sp failed to measure, so model_dnl and model_dnl_error
+   were not measured. The deck divides the VIN current by VX's slope, and on that draw VX stood
+   exactly still at some time point of a flat part of the ramp, where ngspice refuses the whole
+   division ("argument out of range for divide") and the load vector is never made. The flats
+   now get a slope of 1 V/s, far under the ramps' 5.8e7 V/s, and no level is read on them. The
+   same draw then read 1424.6 fF rising at 0.58 V and 2317.4 fF at 1.22 V.
+
+14.7 Defects planted once in scratch copies
+   Each new figure was run once on a copy of the tree with the defect it guards. The mux as
+   landed reads a delay spread of 0.866 ns at ss_n40C_1v62 on the new mux bench, and a mux
+   three times wider 0.353 ns, both over the 0.3 ns of mux_delay_spread. For the overrange rows,
+   a copy with 100 fF more on each preamplifier output (the slice's output wires) read 30 of 60
+   codes wrong at tt_027C_1v80, every far-side approach, and every one of the 30 cases at the
+   bisection's edge at ss_125C_1v62, on the three-record bisection. The design as landed fails
+   both rows as well (14.3). The fault long_ladder_unit, now four long bodies in one unit, reads
+   model_dnl_nominal 0.914 LSB against 0.6.

@@ -323,9 +323,9 @@ No limit was eased.
 
 The converter with drawn devices true to their models was read again as a designer, with the
 model and the whole transistor converter run on longer records near fs/2 at ss_n40C_1v62 and on
-scratch copies of the input network. The cases below are those of the model and of CI. The input
+scratch copies of the input network. The cases of the model and of CI come first. The input
 network's cases (the ladder's drag and settling, the mux's code-dependent delay, overrange
-recovery) change the converter itself and are not covered here. No limit was eased.
+recovery) changed the converter itself and follow them, from DD1 on. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -387,3 +387,55 @@ recovery) change the converter itself and are not covered here. No limit was eas
        draws' own dynamics and SNDR are the make target model-draws.
      - The recorded model-draws run (design notes, 10.10): the test-mode DNL moves by at most
        0.0046 LSB on the three draws with the largest offsets and 0.0077 LSB on any draw.
+   * - DD1
+     - high
+     - The taps are dragged by VX's slope through each preamp's input pair into the 4 kOhm
+       ladder: T8 lagged 0.351 ns rising and 0.511 ns falling at tt_027C_1v80, a bow along the
+       ladder rather than a common delay, and the binding model row near fs/10 lost 0.3 dB to it.
+     - The ladder at 2 kOhm, four kit-width res_high_po in parallel a half-LSB unit, chosen from a
+       sweep of two to five bodies (design notes, 14.1). The drawn core carries the same units.
+     - The sweep table of design notes 14.1 (T8 drag 0.204 and 0.271 ns at tt_027C_1v80,
+       kick_residual 0.0099 LSB at ss_125C_1v62); the before-and-after table of 14.5;
+       core_trip_error on the extracted core; tests/test_layout_resistors.py.
+   * - DD6
+     - medium
+     - No bench stepped the input by more than a few LSB between samples, and a sample near a
+       threshold one clock after a full-scale step read the wrong code at both slow corners.
+     - The 2 kOhm ladder of DD1. The preamplifier was not changed, because the ladder alone met
+       the rows (design notes, 14.3).
+     - overrange bench, row overrange_shift at ss_n40C_1v62 and ss_125C_1v62 (bisected to
+       0.05 LSB), and overrange_count, row overrange_wrong_codes at tt_027C_1v80 and
+       ff_n40C_1v98. The design as landed fails both; a scratch copy with 100 fF on each
+       preamplifier output fails both. The datasheet's overrange recovery.
+   * - DD7
+     - high
+     - The mux's Ron peaked at 628 Ohm mid-window into a VX load that also peaks there, so VX's
+       delay depended on the code, which distorts a fast input at ss_n40C_1v62.
+     - Gates about four times wider (nfet 80 um, pfet 180 um) and a select buffer scaled with
+       them (design notes, 14.2).
+     - mux bench, row mux_delay_spread (0.270 ns at ss_n40C_1v62 against 0.3, where the mux as
+       landed reads 0.866 ns); the long record of ``make dynamic-long`` (design notes, 14.4).
+   * - PR3
+     - medium
+     - A mux three times wider still spread (source + Ron) x C_VX over 0.3 ns at ss_n40C_1v62, and
+       the mux bench loaded VX with 40 fF where unawin_adc carries 121 fF.
+     - The mux bench carries unawin_adc's VX wire (79 fF to AVSS and 2.8 fF to each tap) and
+       sweeps VX over 0.58 to 1.22 V. The mux was sized from the row.
+     - Row mux_delay_spread; a copy three times wider reads 0.353 ns on the new bench.
+   * - PR4
+     - medium
+     - A 1 kOhm ladder would draw 0.33 to 0.45 mA through the 20 Ohm reference sources and put T1
+       0.25 to 0.34 LSB above its ideal, which threshold_error, referred to the ladder's pins,
+       does not see.
+     - The ladder at 2 kOhm, and 1.68 kOhm at its least (ff_n40C_1v98). The datasheet states the
+       gain error per Ohm of reference source and the largest source for 0.15 LSB at T1.
+     - The ladder table of design notes 14.1 (T1 0.124 to 0.174 LSB from its ideal against the
+       20 Ohm sources); the datasheet, section 4.
+   * - PR5
+     - medium
+     - The SNDR near fs/2 moves by up to 0.5 dB with the sampling phase alone on 128 samples, so
+       a row on it would be decided by phase.
+     - The SNDR near fs/2 on 256 samples is the make target dynamic-long, and CI gates the mux's
+       spread instead.
+     - The recorded ``make dynamic-long`` runs (design notes, 14.4): 24.25 dB against 21.87 dB as
+       landed, with an ideal quantizer at 24.64 dB.

@@ -49,7 +49,10 @@ Xadc vin vtest test vreft vrefb ibias clk
 set num_threads=1
 save v(vx) i(vvin)
 tran 200p 41.5n
-let load_ff = -i(vvin) / deriv(v(vx)) * 1e15
+* VX can stand exactly still on the flats, where ngspice refuses the whole division. The flats
+* get a slope of 1 V/s, far under the ramps' 5.8e7 V/s, and no level is read there.
+let slope = deriv(v(vx))
+let load_ff = -i(vvin) / (slope + (slope eq 0)) * 1e15
 set count = 0
 foreach level 0.58 0.62 0.66 0.70 0.74 0.78 0.82 0.86 0.90 0.94 0.98 1.02 1.06 1.10 1.14 1.18 1.22
   let next = $count + 1
