@@ -150,6 +150,7 @@ Cflop_clk clk_n 0 26.91f
 set num_threads=1
 set search_steps = 7
 set probe_stop = 14.5n
+set probe_long = 16.5n
 save v(avdd) v(vreft) v(vrefb) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10)
 + v(t11) v(t12) v(t13) v(t14) v(t15) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
 + v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -195,6 +196,27 @@ while pass < 3
     setplot const
     let half = {$probe}.v(avdd)[0] / 2
     let last = length({$probe}.v(avdd)) - 1
+
+    * A probe within microvolts of a trip point can leave its latch undecided at the end at
+    * ss_n40C_1v62, so such a probe runs again to probe_long before a slice counts as a fault.
+    let undecided = 0
+    let k = 1
+    while k <= 15
+      let q_now = {$probe}.v(q$&k)[last]
+      if abs(q_now - half) < 0.3 * half
+        let undecided = undecided + 1
+      end
+      let k = k + 1
+    end
+    if undecided > 0
+      echo "array: a slice is undecided at the end of the probe, so the probe runs again longer"
+      destroy $probe
+      reset
+      tran 50p $probe_long
+      set probe = $curplot
+      setplot const
+      let last = length({$probe}.v(avdd)) - 1
+    end
     let k = 1
     while k <= 15
       let q_end = {$probe}.v(q$&k)[last]

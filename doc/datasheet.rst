@@ -90,7 +90,8 @@ which follows it. VREFT, VREFB and IBIAS are references that the system provides
    * - VREFT, VREFB
      - analog in
      - 1.100 V, 0.700 V
-     - ladder ends; the 4 kOhm ladder draws 100 uA, which is not counted in the power
+     - ladder ends; the 2 kOhm ladder draws 196 uA at tt_027C_1v80, which is not counted in
+       the power; each source must stay under about 17 Ohm (section 4)
    * - IBIAS
      - current in
      - 20 uA into the pin
@@ -392,7 +393,58 @@ reference must stay under about R / 98, that is 17 Ohm at ff_n40C_1v98. The benc
 sources give 0.124 to 0.174 LSB over the four corners. Every threshold row of section 3 is referred to the ladder's own pins, so it does not
 include this error.
 
-MUX_PLACEHOLDER
+VX reaches the comparators through the mux. The rows of section 3 hold for a source of 100 Ohm
+on VIN and 50 Ohm on VTEST, the benches' own. The selected gate has at most 145 Ohm over 0.68 to
+1.12 V (ss_n40C_1v62), and (source + Ron) x C_VX moves by at most 0.270 ns over that range. VX
+loads the source with the fifteen preamp inputs, the mux and 121 fF of wire, which a user's sense
+network must drive. That load with VIN selected is listed below (mux bench at 10 MHz, extracted
+preamps and bias with the schematic mux and ladder, preamp outputs without the latches). With
+VTEST selected it reads 2 to 5 % less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - VX (V)
+     - tt_027C_1v80 (pF)
+     - ss_n40C_1v62 (pF)
+     - ss_125C_1v62 (pF)
+     - ff_n40C_1v98 (pF)
+   * - 0.68
+     - 1.94
+     - 1.67
+     - 2.09
+     - 1.85
+   * - 0.76
+     - 2.22
+     - 1.89
+     - 2.26
+     - 2.20
+   * - 0.84
+     - 2.31
+     - 2.05
+     - 2.31
+     - 2.31
+   * - 0.92
+     - 2.26
+     - 2.07
+     - 2.23
+     - 2.26
+   * - 1.00
+     - 2.08
+     - 2.00
+     - 2.08
+     - 2.13
+   * - 1.08
+     - 1.83
+     - 1.79
+     - 1.96
+     - 1.87
+   * - 1.12
+     - 1.71
+     - 1.69
+     - 2.00
+     - 1.76
 
 5. Typical performance curves
 -----------------------------
@@ -483,7 +535,7 @@ slice k and slice k + 1 mirrored about their shared edge, each a latch over its 
 row of ladder units with a dummy unit at each end, inside one guard ring. It measures 49.2 um by
 70.2 um (3484 um2). The preamp pair is interdigitated common-centroid (ABBA) with a dummy
 finger at each end, the two load resistors lie side by side between dummy units, and the latch's
-input pair and cross-coupled pairs are symmetric about the slice's axis. Each ladder unit is two
+input pair and cross-coupled pairs are symmetric about the slice's axis. Each ladder unit is four
 res_high_po of 5.73 um by 3.13 um in parallel, and every resistor head carries the slot row of the
 kit's generators. The extracted core's two trip points lie within 0.048 LSB of their ideal taps
 at every corner (row core_trip_error), DRC is clean and LVS matches.

@@ -45,8 +45,8 @@ drawn cells are gdstk scripts in `layout/`, and the logic is synthesisable Syste
 
 | Block | File | Contents |
 |---|---|---|
-| unawin_ladder | analog/unawin_ladder.spice | 32 units of half an LSB, each two res_high_po of 5.73 um by 3.13 um in parallel (125 Ohm, 4 kOhm in all), taps at VREFB + (k - 0.5) LSB |
-| unawin_mux | analog/unawin_mux.spice | two low-threshold transmission gates and their select buffer |
+| unawin_ladder | analog/unawin_ladder.spice, analog/ladder_netlist.py | 32 units of half an LSB, each four res_high_po of 5.73 um by 3.13 um in parallel (62.5 Ohm, 2 kOhm in all), taps at VREFB + (k - 0.5) LSB; written by its generator |
+| unawin_mux | analog/unawin_mux.spice | two low-threshold transmission gates (nfet 80 um, pfet 180 um) and their select buffer |
 | unawin_bias | analog/unawin_bias.spice, layout/bias.py | diode at the 20 uA bench bias, filtered and decoupled NBIAS |
 | unawin_preamp | analog/unawin_preamp.spice, layout/preamp.py | nfet_01v8_lvt pair, loads of two res_high_po units in series each, mirrored tail |
 | unawin_latch | analog/unawin_latch.spice, layout/latch.py | clock buffer, StrongARM, set-reset latch, output buffer |
@@ -181,7 +181,7 @@ The offset sets the matching:
 - the ladder segment (a joining unit, the two units of the LSB, a joining unit) lies in one row
   with a dummy unit at each end.
 
-Every drawn resistor is the device that is simulated. Each half-LSB ladder unit is two
+Every drawn resistor is the device that is simulated. Each half-LSB ladder unit is four
 res_high_po of 5.73 um by 3.13 um in parallel, because the kit offers res_high_po only at
 w = 0.35, 0.69, 1.41, 2.85 and 5.73 um, and each preamp load is the two 13.43 um units in series
 that are drawn. Every head carries the slot row of the kit's generators, floor((w + 0.1) / 0.71)
@@ -323,7 +323,7 @@ phase within 0.05 dB in the test beside it.
 | File | Contents |
 |---|---|
 | doc/datasheet.rst | the converter's datasheet: pins, electrical characteristics over the corners, transfer function, curves, test mode and its serial format, the drawn core, the model |
-| doc/design_review.rst | failing cases found in the reviews, with their fixes and the rows or runs that cover them (section 3: the corners-and-mismatch review, FR1 to FR13; section 4: the review of the signed-off converter, CR1 to CR10; section 5: the model's dynamics and CI's CPU, DD2 to DD5, PR1 and PR2) |
+| doc/design_review.rst | failing cases found in the reviews, with their fixes and the rows or runs that cover them (section 3: the corners-and-mismatch review, FR1 to FR13; section 4: the review of the signed-off converter, CR1 to CR10; section 5: the model's dynamics, CI's CPU and the input network, DD1 to DD7 and PR1 to PR5) |
 | doc/design_notes.rst | design failures met while building, with cause and fix; the whole array (section 6), the crossings (section 7), the drawn core (section 8), the logic (section 9), the model (section 10), CI time (section 11), the drawn devices and wire loads (section 12) and bench repairs (section 13) |
 | doc/plots/ | the datasheet's curves (`make plots`, doc/plot_datasheet.py), gm/ID tables and the StrongARM decision time (`make tables`), the drawn core (`make layout-plot`) |
 | tables/ | the swept tables that the device comments cite, with their generators |
