@@ -91,7 +91,7 @@ def expected_code(k, level, trip):
 
 def record(approaches):
     """(levels, index of each approach sample) of a record of the given approach levels, each
-    (direction, level), after the lead-in and each behind its own overrange sample."""
+    (direction, level), after the opening samples and each behind its own overrange sample."""
     levels = [LEAD_LEVEL] * LEAD
     indices = []
     for direction, level in approaches:

@@ -126,7 +126,7 @@ which follows it. VREFT, VREFB and IBIAS are references that the system provides
 
 The figures below come from the ``signoff run signoff/unawin.toml`` and
 ``signoff run signoff/unawin_core.toml`` that ``.ci/run`` made in a fresh clone on 2026-12-25 at
-commit 081f3cf (README, section 4). The corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62
+commit 206b343 (README, section 4). The corners are tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62
 and ff_n40C_1v98, with the kit's resistors and capacitors high at the slow corners and low at the
 fast one. The source column says what was simulated:
 
@@ -163,7 +163,7 @@ tt_027C_1v80 figure.
      - 1 mV beyond the slice's trip point, slower of rising and falling
      - 0.605
      - 0.849
-     - 1.334
+     - 1.331
      - ns
      - decision, extracted
    * - Slice offset sigma
@@ -176,36 +176,36 @@ tt_027C_1v80 figure.
    * - Slice offset sigma
      - 40 mismatch samples, ss_n40C_1v62
      - 
-     - 2.07
+     - 2.09
      - 
      - mV
      - offset, extracted
    * - Slice offset sigma
      - 40 mismatch samples
      - 
-     - 2.26
+     - 2.27
      - 
      - mV
      - offset_schematic, schematic
    * - Threshold error
      - nominal draw, worst of fifteen against VREFB + (k - 0.5) LSB
-     - 0.010
-     - 0.026
-     - 0.056
+     - 0.007
+     - 0.032
+     - 0.045
      - LSB
      - array, extracted
    * - DNL
      - fifteen thresholds on the real ladder, 10 mismatch samples at ss_n40C_1v62, worst per sample
-     - 0.133
+     - 0.095
      - 
-     - 0.324
+     - 0.289
      - LSB
      - array, extracted
    * - Kickback residual
      - VX and taps at the sampling edge against the stopped clock
-     - 0.008
-     - 0.017
-     - 0.038
+     - 0.001
+     - 0.004
+     - 0.014
      - LSB
      - kickback, extracted
    * - Wrong codes at the code centres
@@ -224,36 +224,36 @@ tt_027C_1v80 figure.
      - ramp, extracted
    * - DNL through the test mode
      - 2^17-sample sine histogram, 30 mismatch samples at ss_n40C_1v62, worst per sample
-     - 0.150
+     - 0.111
      - 
-     - 0.370
+     - 0.313
      - LSB
      - model
    * - Test-mode DNL against the thresholds' DNL
      - as above
-     - 0.0011
+     - 0.0013
      - 
-     - 0.0042
+     - 0.0032
      - LSB
      - model
    * - SNDR
      - -0.5 dBFS at 9.985 MHz (409 cycles in 4096), ss_n40C_1v62 nominal draw
      - 
-     - 24.16
+     - 24.36
      - 
      - dB
      - model
    * - SNDR
      - -0.5 dBFS at 49.78 MHz (2039 cycles in 4096), ss_n40C_1v62 nominal draw
      - 
-     - 21.27
+     - 24.08
      - 
      - dB
      - model
    * - Model against transistor transitions
      - worst of fifteen, nominal draw
      - 
-     - 0.040
+     - 0.020
      - 
      - LSB
      - thresholds, model and extracted
@@ -268,29 +268,52 @@ tt_027C_1v80 figure.
    * - Model against transistor codes
      - as above: share of the samples that differ
      - 
-     - 0.026
-     - 0.066
+     - 0.053
+     - 0.053
      - 
      - dynamic, model and extracted
    * - SNDR on that record, ss_n40C_1v62
      - transistor converter, model, ideal 4-bit quantizer
      - 
-     - 22.30, 22.22, 24.70
+     - 24.47, 23.96, 24.70
      - 
      - dB
      - dynamic, extracted and model
+   * - Overrange recovery
+     - first sample after VIN at 1.20 V or 0.60 V, input-referred trip shift, ss_n40C_1v62 and
+       ss_125C_1v62, bisected to 0.05 LSB
+     - 
+     - 
+     - 0.100
+     - LSB
+     - overrange, extracted
+   * - Wrong codes after overrange
+     - first sample 0.1 LSB either side of each trip point, 60 approaches, tt_027C_1v80 and
+       ff_n40C_1v98
+     - 
+     - 0
+     - 0
+     - codes
+     - overrange_count, extracted
+   * - Mux delay spread
+     - (source + Ron) x C_VX over VX 0.68 to 1.12 V, 100 Ohm on VIN, ss_n40C_1v62
+     - 
+     - 
+     - 0.270
+     - ns
+     - mux, schematic mux
    * - Mux on-resistance
      - selected gate, worst over VX 0.68 to 1.12 V
-     - 0.077
-     - 0.196
-     - 0.629
+     - 0.018
+     - 0.044
+     - 0.145
      - kOhm
      - mux, schematic
    * - Mux off isolation
      - deselected input to VX at 10 MHz, no wire coupling
-     - 120.5
-     - 130.6
-     - 139.5
+     - 113.9
+     - 124.5
+     - 129.4
      - dB
      - mux, schematic
    * - Preamp gain
@@ -316,9 +339,9 @@ tt_027C_1v80 figure.
      - ladder, schematic
    * - Trip error of the drawn core
      - both slices against their ideal taps
-     - 0.013
-     - 0.036
-     - 0.048
+     - 0.012
+     - 0.039
+     - 0.055
      - LSB
      - core_trip, extracted core
 
@@ -356,6 +379,10 @@ The ladder is mid-tread. Threshold k (k = 1 to 15) lies at VREFB + (k - 0.5) LSB
 1.0625 V, and code k spans [T(k), T(k + 1)). Code 8 is centred on 0.900 V, so the zero error of a
 PWM loop sits inside one code (the zero-error bin) and the loop does not limit-cycle on a
 threshold. Codes 0 and 15 are open; code 0 is half an LSB wide inside the window.
+After one sample 100 mV beyond either end of the window (VIN at 1.20 V or 0.60 V), the next
+sample is decided as if it had no history to within 0.1 LSB at ss_n40C_1v62 and ss_125C_1v62, and
+no code is wrong 0.1 LSB either side of a threshold at tt_027C_1v80 and ff_n40C_1v98 (overrange
+recovery, section 3).
 
 The ladder is 32 equal units of half an LSB, each four res_high_po of 5.73 um by 3.13 um in
 parallel (62.5 Ohm at tt and 27 C, 2.00 kOhm in all): one unit below T1, two between taps and three
@@ -387,19 +414,19 @@ Rs each, 196 uA at tt_027C_1v80 with the 20 Ohm sources of the benches.
 
 The reference sources' own impedance Rs shrinks the window, because VREFT's pin falls and VREFB's
 rises by Rs times the reference current. T1 then moves from VREFB + 0.5 LSB of the sources' values
-by 15 Rs / (R + 2 Rs) LSB, 0.0072 LSB an Ohm at tt_027C_1v80 and 0.0085 LSB an Ohm at
-ff_n40C_1v98, where the ladder is least. To hold that gain error at T1 under 0.15 LSB, each
-reference must stay under about R / 98, that is 17 Ohm at ff_n40C_1v98. The benches' 20 Ohm
-sources give 0.124 to 0.174 LSB over the four corners. Every threshold row of section 3 is referred to the ladder's own pins, so it does not
-include this error.
+by 15 Rs / (R + 2 Rs) LSB, 0.0072 LSB an Ohm at tt_027C_1v80 and 0.0085 LSB an Ohm at ff_n40C_1v98,
+where the ladder is least. To hold that gain error at T1 under 0.15 LSB, each reference must stay
+under about R / 98, that is 17 Ohm at ff_n40C_1v98. The benches' 20 Ohm sources give 0.124 to 0.174
+LSB over the four corners. Every threshold row of section 3 is referred to the ladder's own pins, so
+it does not include this error.
 
 VX reaches the comparators through the mux. The rows of section 3 hold for a source of 100 Ohm
 on VIN and 50 Ohm on VTEST, the benches' own. The selected gate has at most 145 Ohm over 0.68 to
 1.12 V (ss_n40C_1v62), and (source + Ron) x C_VX moves by at most 0.270 ns over that range. VX
 loads the source with the fifteen preamp inputs, the mux and 121 fF of wire, which a user's sense
-network must drive. That load with VIN selected is listed below (mux bench at 10 MHz, extracted
-preamps and bias with the schematic mux and ladder, preamp outputs without the latches). With
-VTEST selected it reads 2 to 5 % less.
+network must drive. That load with VIN selected is listed below from the run of section 3 (mux
+bench at 10 MHz, extracted preamps and bias with the schematic mux and ladder, preamp outputs
+without the latches). With VTEST selected it reads 2 to 5 % less.
 
 .. list-table::
    :header-rows: 1
@@ -532,12 +559,12 @@ idle and D[3:0] carries the codes.
 
 The drawn core (unawin_core) is two adjacent slices with the ladder segment between their taps:
 slice k and slice k + 1 mirrored about their shared edge, each a latch over its preamp, above one
-row of ladder units with a dummy unit at each end, inside one guard ring. It measures 49.2 um by
-70.2 um (3484 um2). The preamp pair is interdigitated common-centroid (ABBA) with a dummy
+row of ladder units with a dummy unit at each end, inside one guard ring. It measures 49.4 um by
+82.9 um (4098 um2). The preamp pair is interdigitated common-centroid (ABBA) with a dummy
 finger at each end, the two load resistors lie side by side between dummy units, and the latch's
 input pair and cross-coupled pairs are symmetric about the slice's axis. Each ladder unit is four
 res_high_po of 5.73 um by 3.13 um in parallel, and every resistor head carries the slot row of the
-kit's generators. The extracted core's two trip points lie within 0.048 LSB of their ideal taps
+kit's generators. The extracted core's two trip points lie within 0.055 LSB of their ideal taps
 at every corner (row core_trip_error), DRC is clean and LVS matches.
 
 8. Model

@@ -1054,8 +1054,8 @@ from the schematic, unless the entry says otherwise.
    from its ideal against the 20 Ohm sources' values (0.0072 LSB an Ohm of source at tt, 0.0085 at
    ff_n40C_1v98). That gain error is the reference's and not the converter's: threshold_error is
    referred to the ladder's own pins, and the datasheet states the source impedance that keeps
-   it under 0.15 LSB (about R / 98, 17 Ohm at ff_n40C_1v98). The overrange figure of 14.3 was
-   run on the chosen ladder only.
+   it under 0.15 LSB (about R / 98, 17 Ohm at ff_n40C_1v98). The overrange figures of 14.3 were
+   run with two bodies (the design as landed) and with four, not with three or five.
 
    The drawn core was redrawn with four bodies a unit, 49.4 by 82.9 um. It passes DRC and LVS
    (24 bodies of 5.73 by 3.13 um extracted), tests/test_layout_resistors.py compares every drawn
@@ -1183,6 +1183,10 @@ from the schematic, unless the entry says otherwise.
    above and 10 to 12 from below), and tt_027C_1v80 read 0 of 60. The taps' settling after the
    kick was therefore the cause, and the preamplifier was left as it is. ss_125C_1v62 meets the
    bar with no margin at the bisection's resolution.
+   In the clean-clone run of commit 206b343 the two-record bisection reads 0.100 LSB at both slow
+   corners (slice 4 from above at ss_n40C_1v62, where the worst from below is 0.050 LSB, and
+   slice 3 from above and slice 7 from below at ss_125C_1v62), with no case over the bar, and no
+   wrong code at tt_027C_1v80 or ff_n40C_1v98.
 
    The preamp bench now shows the overrange state itself (schematic). Design review, section 5,
    estimated the VX-side device about 49 mV into triode at 1.20 V and ss_125C_1v62. The bench
@@ -1195,11 +1199,12 @@ from the schematic, unless the entry says otherwise.
 
 14.4 The long record near fs/2
    On the dynamic bench's 76-sample record the SNDR near fs/2 moves by up to 0.5 dB with the
-   sampling phase alone, so ``make dynamic-long`` runs the same bench on 256 samples and 127
-   cycles (49.609 MHz) at ss_n40C_1v62 and prints the transistor converter's, the model's and an
-   ideal 4-bit quantizer's SNDR on the same instants. It takes about 1000 CPU-seconds and 4
-   minutes on 5 cores, and CI does not run it. Both runs below are ``make dynamic-long`` at the
-   nominal draw, on the extracted slices with the schematic ladder and mux.
+   sampling phase alone, so ``make dynamic-long`` runs the same bench on 256 samples and 127 cycles
+   (49.609 MHz) at ss_n40C_1v62 and prints the transistor converter's, the model's and an ideal
+   4-bit quantizer's SNDR on the same instants. It took 1086 CPU-seconds at commit 8c98674 and 677
+   at commit 206b343, about 3 minutes on five cores, and CI does not run it. The runs below are
+   ``make dynamic-long`` at the nominal draw, on the extracted slices with the schematic ladder and
+   mux.
 
    .. list-table::
       :header-rows: 1
@@ -1220,6 +1225,76 @@ from the schematic, unless the entry says otherwise.
         - 24.24
         - 24.64
         - 20 of 256
+      * - the same with the capture flops as pin loads (11.4), commit 206b343
+        - 24.24
+        - 24.24
+        - 24.64
+        - 19 of 256
+
+14.5 Before and after
+   The table below sets the design as landed against the 2 kOhm ladder and the wide mux. Unless
+   the row says otherwise, "before" is the clean-clone CI run of commit ba6846f (README of commit
+   4003131), and "after" is the clean-clone CI run of commit 206b343 (README, section 4), both
+   on the extracted slices with the schematic ladder and mux, at the nominal draw. The rows
+   marked as scratch runs were made with ``signoff sim`` on the tree of commit 4003131 with the
+   bench named.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 30 30
+
+      * - Figure
+        - Before
+        - After
+      * - T8 drag rise and fall at tt_027C_1v80 (model bench's drag deck)
+        - 0.351, 0.511 ns (scratch run, 14.1)
+        - 0.203, 0.271 ns (dynamic bench)
+      * - T8 drag rise and fall at ss_n40C_1v62
+        - 0.393, 0.588 ns (scratch run, 14.1)
+        - 0.224, 0.308 ns (dynamic bench)
+      * - VX delay spread at ss_n40C_1v62, worse input
+        - 0.866 ns (scratch run of the new mux bench, 14.2)
+        - 0.270 ns
+      * - kick_residual at ss_125C_1v62
+        - 0.0380 LSB
+        - 0.0138 LSB
+      * - threshold_error, worst corner
+        - 0.0561 LSB (ff_n40C_1v98)
+        - 0.0448 LSB (ff_n40C_1v98)
+      * - overrange shift at ss_n40C_1v62 and ss_125C_1v62
+        - at least 0.175 LSB at both (scratch runs, three-record bisection, 14.3)
+        - 0.100 and 0.100 LSB (0.05 LSB brackets)
+      * - overrange wrong codes at tt_027C_1v80 and ff_n40C_1v98
+        - 15 and 0 (scratch runs)
+        - 0 and 0
+      * - model_sndr near fs/10, nominal draw
+        - 24.16 dB
+        - 24.36 dB
+      * - model_sndr near fs/10, worst of the 30 draws
+        - 23.62 dB (design review, section 5)
+        - 23.99 dB (``make model-draws``)
+      * - model_sndr_nyquist near fs/2, nominal draw
+        - 21.27 dB
+        - 24.08 dB
+      * - 76-sample record near fs/2 at ss_n40C_1v62: converter, model, ideal
+        - 22.30, 22.22, 24.70 dB
+        - 24.47, 23.96, 24.71 dB
+      * - 256-sample record near fs/2 at ss_n40C_1v62: converter, model, ideal
+        - 21.87, 21.39, 24.64 dB (``make dynamic-long``, 14.4)
+        - 24.24, 24.24, 24.64 dB (``make dynamic-long`` at commit 206b343, 14.4)
+      * - AVDD power at tt_027C_1v80 and its worst corner
+        - 1.927 and 2.150 mW (ff_n40C_1v98)
+        - 1.928 and 2.149 mW (ff_n40C_1v98)
+      * - reference current at tt_027C_1v80 (20 Ohm sources)
+        - 99.0 uA (DC deck, 14.1)
+        - 196.0 uA (DC deck, 14.1)
+
+   ``make model-draws`` was run once on the tree of commit 206b343, with 8 cores (97
+   CPU-minutes). Over the thirty draws of ss_n40C_1v62 with their own dynamics it read 23.99 to
+   24.44 dB near fs/10 (worst, sample 20, the draw with the largest offset, 5.73 mV) and 23.12 to
+   24.07 dB near fs/2, where the run of 10.10, on the landed converter and an earlier model,
+   read 20.47 to 21.16 dB. The test-mode DNL moved by at most 0.0069 LSB between each draw's own
+   dynamics and none.
 
 14.6 A VX that stood still in the load deck
    The first clean-clone run with the wider VX ramp lost draw 8 of the thirty at ss_n40C_1v62:
@@ -1239,3 +1314,14 @@ from the schematic, unless the entry says otherwise.
    bisection's edge at ss_125C_1v62, on the three-record bisection. The design as landed fails
    both rows as well (14.3). The fault long_ladder_unit, now four long bodies in one unit, reads
    model_dnl_nominal 0.914 LSB against 0.6.
+
+14.8 A latch left undecided by a probe
+   The first clean-clone run with the flops as pin loads (commit f98a78f) lost array_dnl_cold's
+   sample 1 at ss_n40C_1v62: "slice 2 unresolved at the end of the probe". Run again with
+   signoff's start-up settings, the fifth probe of that slice left its Q at 1.003 V at 14.5 ns,
+   2.5 ns after the deciding edge, because the probe fell within microvolts of the trip point
+   (threshold 0.740904 V). A probe that leaves any latch undecided at its end now runs again to
+   16.5 ns, before the clock falls, and only a latch still undecided then counts as a fault. The
+   same draw then reads Q high at 16.5 ns and the same threshold, with no fault, for about 3
+   CPU-seconds more. A dead latch stays undecided on the longer probe too, and a stuck one ends
+   the search at the window's edge, so both still fail the bench.

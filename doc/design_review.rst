@@ -437,5 +437,5 @@ recovery) changed the converter itself and follow them, from DD1 on. No limit wa
        a row on it would be decided by phase.
      - The SNDR near fs/2 on 256 samples is the make target dynamic-long, and CI gates the mux's
        spread instead.
-     - The recorded ``make dynamic-long`` runs (design notes, 14.4): 24.25 dB against 21.87 dB as
+     - The recorded ``make dynamic-long`` runs (design notes, 14.4): 24.24 dB against 21.87 dB as
        landed, with an ideal quantizer at 24.64 dB.

@@ -63,7 +63,7 @@ drawn cells are gdstk scripts in `layout/`, and the logic is synthesisable Syste
 
 The tables below are taken from spec/table.md and spec/values.csv of the `signoff run` of each
 configuration that `.ci/run` made in a fresh clone with an empty HOME on 2026-12-25 at commit
-081f3cf (section 4). signoff/unawin.toml and signoff/unawin_core.toml ended `SIGNOFF PASS`, and
+206b343 (section 4). signoff/unawin.toml and signoff/unawin_core.toml ended `SIGNOFF PASS`, and
 signoff/unawin_crossings.toml ended `SIGNOFF OPEN` with its two rows on the pending list. The
 column "From" says which netlist each figure comes from:
 
@@ -82,52 +82,58 @@ column "From" says which netlist each figure comes from:
 |---|---|---|---|---|
 | ramp: missing codes plus reversals, VIN and VTEST ramps | 0 codes | 0 | all four corners | extracted slices |
 | ramp_typical | 0 codes | 0 | tt_027C_1v80 | extracted slices |
-| decision_time at 1 mV beyond the trip point | 3.5 ns | 1.3338 ns | ss_125C_1v62 | extracted |
-| decision_time_stretch | 2 ns | 1.3338 ns | ss_125C_1v62 | extracted |
-| offset_sigma | 4 mV | 2.313 mV | tt_027C_1v80, 40 samples | extracted |
-| offset_sigma_schematic | 4 mV | 2.262 mV | tt_027C_1v80, 40 samples | schematic |
-| model_dnl, test mode and the sine-histogram method | 0.6 LSB | 0.3699 LSB | ss_n40C_1v62, sample 16 of 30 | model, draws without dynamics |
-| model_dnl_error, against the DNL of the model's thresholds | 0.1 LSB | 0.00416 LSB | ss_n40C_1v62, sample 20 of 30 | model, draws without dynamics |
-| model_sndr, -0.5 dBFS at 9.985 MHz | 23.5 dB | 24.157 dB | ss_n40C_1v62, nominal draw | model |
-| model_sndr_nyquist (stretch), -0.5 dBFS at 49.78 MHz | 22 dB | 21.273 dB, missed | ss_n40C_1v62, nominal draw | model |
-| power, AVDD at 100 MS/s | 2.4 mW | 1.9273 mW | tt_027C_1v80 | extracted slices |
-| threshold_agreement, model against the whole converter | 0.2 LSB | 0.0404 LSB | tt_027C_1v80 | model and extracted slices |
+| decision_time at 1 mV beyond the trip point | 3.5 ns | 1.3315 ns | ss_125C_1v62 | extracted |
+| decision_time_stretch | 2 ns | 1.3315 ns | ss_125C_1v62 | extracted |
+| offset_sigma | 4 mV | 2.316 mV | tt_027C_1v80, 40 samples | extracted |
+| offset_sigma_schematic | 4 mV | 2.270 mV | tt_027C_1v80, 40 samples | schematic |
+| model_dnl, test mode and the sine-histogram method | 0.6 LSB | 0.3134 LSB | ss_n40C_1v62, sample 27 of 30 | model, draws without dynamics |
+| model_dnl_error, against the DNL of the model's thresholds | 0.1 LSB | 0.00315 LSB | ss_n40C_1v62, sample 3 of 30 | model, draws without dynamics |
+| model_sndr, -0.5 dBFS at 9.985 MHz | 23.5 dB | 24.357 dB | ss_n40C_1v62, nominal draw | model |
+| model_sndr_nyquist (stretch), -0.5 dBFS at 49.78 MHz | 22 dB | 24.08 dB | ss_n40C_1v62, nominal draw | model |
+| power, AVDD at 100 MS/s | 2.4 mW | 1.9279 mW | tt_027C_1v80 | extracted slices |
+| threshold_agreement, model against the whole converter | 0.2 LSB | 0.0204 LSB | tt_027C_1v80 | model and extracted slices |
 | logic_failures | 0 checks | 0 | RTL | Icarus and Verilator |
 | flow_period | 10 ns | 10 ns | slow and fast Liberty | flow |
 | flow_setup_slack, routed, 5 % derate | 0 ns | 0.62 ns | slow (ss_100C_1v60) | flow |
 | flow_hold_slack, routed, 5 % derate | 0 ns | 0.1327 ns | fast (ff_n40C_1v95) | flow |
 | flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | both | flow |
 
-The decision time is 0.849, 1.280, 1.334 and 0.605 ns at tt_027C_1v80, ss_n40C_1v62,
-ss_125C_1v62 and ff_n40C_1v98. The thirty samples of model_dnl give 0.150 to 0.370 LSB, and the
-nominal draw 0.0024 LSB. The mismatch draws run the model with their own thresholds, decision law
+The decision time is 0.849, 1.277, 1.331 and 0.605 ns at tt_027C_1v80, ss_n40C_1v62,
+ss_125C_1v62 and ff_n40C_1v98. The thirty samples of model_dnl give 0.111 to 0.313 LSB, and the
+nominal draw 0.0063 LSB. The mismatch draws run the model with their own thresholds, decision law
 and noise but without its dynamics, which move their test-mode DNL by at most 0.008 LSB (design
-notes, 10.10). The SNDR rows run at the nominal draw alone; `make model-draws` gave 23.65 to
-24.27 dB near fs/10 and 20.47 to 21.16 dB near fs/2 over the thirty draws, on the model before
-its two VX load tables. The stretch row model_sndr_nyquist, which gates nothing, reads 21.27 dB.
-On the dynamic bench's 76-sample record near fs/2 at ss_n40C_1v62 the transistor converter
-reads 22.30 dB, the model 22.22 dB and an ideal 4-bit quantizer 24.70 dB, so the stretch row's
-shortfall is the converter's input network, not the model's. The flow times both Liberty corners on the one SPEF that it
-extracts at nominal RC. The logic is 2836 cells (23241 um2 at 45 % utilisation) after the flow.
+notes, 10.10). The SNDR rows run at the nominal draw alone; `make model-draws` on the same commit
+gave 23.99 to 24.44 dB near fs/10 and 23.12 to 24.07 dB near fs/2 over the thirty draws (design
+notes, 14.5). The stretch row model_sndr_nyquist,
+which gates nothing, reads 24.08 dB and is met since the ladder went to 2 kOhm and the mux four
+times wider (design notes, section 14). On the dynamic bench's 76-sample record near fs/2 at
+ss_n40C_1v62 the transistor converter reads 24.47 dB, the model 23.96 dB and an ideal 4-bit
+quantizer 24.70 dB, and on 256 samples (`make dynamic-long` on the same commit) 24.24, 24.24 and
+24.64 dB. The flow
+times both Liberty corners on the one SPEF that it extracts at nominal RC. The logic is 2836 cells
+(23241 um2 at 45 % utilisation) after the flow.
 
 The project's own rows hold the review's budgets of the blocks and the whole array.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | code_centres, VIN at the centre of each code | 0 codes | 0 | all four corners | extracted slices |
-| model_dnl_nominal | 0.6 LSB | 0.0024 LSB | ss_n40C_1v62, nominal draw | model |
+| model_dnl_nominal | 0.6 LSB | 0.0063 LSB | ss_n40C_1v62, nominal draw | model |
 | dynamic_code_difference, sine near fs/2 | 1 code | 1 code | tt_027C_1v80, 76 samples | model and extracted slices |
-| dynamic_differing_share | 0.1 | 0.0263 | tt_027C_1v80, 2 of 76 samples | model and extracted slices |
+| dynamic_differing_share | 0.1 | 0.0526 | tt_027C_1v80, 4 of 76 samples | model and extracted slices |
 | dynamic_code_difference_cold | 1 code | 1 code | ss_n40C_1v62, 76 samples | model and extracted slices |
-| dynamic_differing_share_cold | 0.1 | 0.0658 | ss_n40C_1v62, 5 of 76 samples | model and extracted slices |
-| offset_sigma_cold | 4 mV | 2.074 mV | ss_n40C_1v62, 40 samples | extracted |
-| power_corners, AVDD at 100 MS/s, the datasheet's maximum | 2.4 mW | 2.150 mW | ff_n40C_1v98 | extracted slices |
-| threshold_error, fifteen thresholds on the real ladder | 0.1 LSB | 0.0561 LSB | ff_n40C_1v98 | extracted slices |
-| array_dnl_cold, ten mismatch samples | 0.6 LSB | 0.324 LSB | ss_n40C_1v62, sample 1 | extracted slices |
-| kick_residual, VX and taps at the sampling edge | 0.05 LSB | 0.0380 LSB | ss_125C_1v62 | extracted slices |
-| core_trip_error, both slices of the drawn core | 0.1 LSB | 0.0482 LSB | ff_n40C_1v98 | extracted core |
-| mux_ron_vin, mux_ron_vtest over VX 0.68 to 1.12 V | 1 kOhm | 0.629 kOhm | ss_n40C_1v62 | schematic |
-| mux_isolation_vin, mux_isolation_vtest at 10 MHz | 40 dB | 120.5 dB | ss_125C_1v62 | schematic, no wire coupling |
+| dynamic_differing_share_cold | 0.1 | 0.0526 | ss_n40C_1v62, 4 of 76 samples | model and extracted slices |
+| offset_sigma_cold | 4 mV | 2.088 mV | ss_n40C_1v62, 40 samples | extracted |
+| power_corners, AVDD at 100 MS/s, the datasheet's maximum | 2.4 mW | 2.149 mW | ff_n40C_1v98 | extracted slices |
+| threshold_error, fifteen thresholds on the real ladder | 0.1 LSB | 0.0448 LSB | ff_n40C_1v98 | extracted slices |
+| array_dnl_cold, ten mismatch samples | 0.6 LSB | 0.289 LSB | ss_n40C_1v62, sample 10 | extracted slices |
+| kick_residual, VX and taps at the sampling edge | 0.05 LSB | 0.0138 LSB | ss_125C_1v62 | extracted slices |
+| overrange_shift, first decision after an overrange sample | 0.1 LSB | 0.100 LSB | both slow corners | extracted slices |
+| overrange_wrong_codes, 0.1 LSB either side of each trip point | 0 codes | 0 | tt_027C_1v80 and ff_n40C_1v98 | extracted slices |
+| core_trip_error, both slices of the drawn core | 0.1 LSB | 0.0552 LSB | ff_n40C_1v98 | extracted core |
+| mux_ron_vin, mux_ron_vtest over VX 0.68 to 1.12 V | 1 kOhm | 0.145 kOhm | ss_n40C_1v62 | schematic |
+| mux_delay_spread, (source + Ron) x C_VX over VX 0.68 to 1.12 V | 0.3 ns | 0.270 ns | ss_n40C_1v62 | schematic mux and ladder, extracted preamps |
+| mux_isolation_vin, mux_isolation_vtest at 10 MHz | 40 dB | 113.9 dB | ss_125C_1v62 | schematic, no wire coupling |
 | ladder_inl | 0.05 LSB | 0 | all four corners | schematic |
 | ladder_tap_error, each tap against its own reference pins | 1.25 mV | 0 | all four corners | schematic |
 | ladder_inl_sigma, tap T8 | 0.05 LSB | 0.0057 LSB | tt_027C_1v80, 20 samples | schematic |
@@ -139,31 +145,37 @@ The project's own rows hold the review's budgets of the blocks and the whole arr
 | preamp_steered_margin at a crossing (signoff/unawin_crossings.toml) | 0 V | -0.030 V, missed | ff_125C_1v62_rhigh | schematic |
 
 Per corner, in the order tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62, ff_n40C_1v98: threshold_error
-0.026, 0.010, 0.013 and 0.056 LSB; kick_residual 0.0167, 0.0274, 0.0380 and 0.0082 LSB (two
-kept edges a level, design notes 11.4); core_trip_error 0.0355, 0.0150, 0.0134 and 0.0482 LSB; power 1.927, 1.630, 1.723 and 2.150 mW.
-The ten samples of array_dnl_cold give 0.13 to 0.32 LSB. The offset sigma at tt_027C_1v80 reads
-2.31 mV against 2.04 mV in the CI run at commit 2e24c2c, inside the 2.5 mV budget of the first design
-review; each preamp load now has four heads where it had two, and a sigma over 40 samples has a
-standard error of about 11 %.
+0.032, 0.007, 0.019 and 0.045 LSB; kick_residual 0.0043, 0.0097, 0.0138 and 0.0010 LSB (two kept
+edges a level, design notes 11.4); core_trip_error 0.0390, 0.0135, 0.0119 and 0.0552 LSB; power
+1.928, 1.629, 1.722 and 2.149 mW. The ten samples of array_dnl_cold give 0.09 to 0.29 LSB. The
+overrange shift is bisected to 0.05 LSB, so 0.100 LSB means a shift between 0.050 and 0.100 LSB: the
+worst are slice 4 approached from above at ss_n40C_1v62 and slices 3 from above and 7 from below at
+ss_125C_1v62 (design notes, 14.3). The offset sigma at tt_027C_1v80 reads 2.316 mV against 2.04 mV
+in the CI run at commit 2e24c2c, inside the 2.5 mV budget of the first design review; each preamp
+load now has four heads where it had two, and a sigma over 40 samples has a standard error of about
+11 %.
 
 The preamp bench runs on the schematics of the bias, preamp and latch (benches/on_schematic.py),
-because it reads device operating points by name. The mux isolation is that of the schematic,
-whose gates sit on AC-grounded rails and which has no coupling between the input and VX wires,
-so it will fall once the mux is drawn.
+because it reads device operating points by name. It also prints the overrange state: at VX =
+1.20 V the fully steered input device stays 41.3 mV clear of triode at ss_125C_1v62, and its
+output takes 2.68 ns to reach its new sign after a step from there to 0.1 LSB beyond T15, against
+1.75 ns from 1 LSB away. The mux isolation is that of the schematic, whose gates sit on AC-grounded
+rails and which has no coupling between the input and VX wires, so it will fall once the mux is
+drawn.
 
 The five planted faults are caught: one slice's preamp inputs swapped in unawin_adc fails
-code_centres, both bodies of one ladder unit drawn four times long fail model_dnl_nominal, the
-bubble majority taking the wrong neighbour fails logic_failures, the model without its VX pole
-fails dynamic_differing_share, and a via dropped from the core fails its LVS. In the run of
-section 4 they read 4 wrong codes at tt_027C_1v80, 0.915 LSB, 105 failed checks and 38 of 76
-samples differing (0.500).
+code_centres, all four bodies of one ladder unit drawn four times long fail model_dnl_nominal, the
+bubble majority taking the wrong neighbour fails logic_failures, the model without its VX pole fails
+dynamic_differing_share, and a via dropped from the core fails its LVS. In the run of section 4 they
+read 4 wrong codes at tt_027C_1v80, 0.914 LSB, 105 failed checks and 31 of 76 samples differing
+(0.408).
 
 ## 3. Drawn core
 
 ![unawin_core as drawn](doc/plots/unawin_core.png)
 
 The plot is drawn from build/gds/unawin_core.gds by layout/plot_core.py (`make layout-plot`).
-The core is 49.2 um by 70.2 um to the outer edge of its guard ring (3484 um2 by signoff's
+The core is 49.4 um by 82.9 um to the outer edge of its guard ring (4098 um2 by signoff's
 measure of the cell): slice k and slice k + 1 mirrored about their shared edge, 1 um apart, each a
 latch over its preamp, above one row of ladder units. Its ports are VX, CLK,
 NBIAS, LADLO, TAPLO, TAPHI, LADHI, QLO, QBLO, QHI, QBHI, AVDD and AVSS. The leaf cells are
@@ -192,7 +204,7 @@ unawin_core:lvs:resistor_bodies, whose reason starts with 'tool:', names it.
 
 `signoff run signoff/unawin_core.toml` checks the core and the three leaf cells: DRC is clean in
 the kit's KLayout deck and in Magic's full rules, LVS matches against analog/unawin_core.spice and
-the leaf schematics, and the extracted core's two trip points lie within 0.048 LSB of
+the leaf schematics, and the extracted core's two trip points lie within 0.055 LSB of
 VREFB + (k - 0.5) LSB and VREFB + (k + 0.5) LSB at every corner (row core_trip_error). Its fault,
 a via dropped from the core by a patch to layout/unawin_core.py, fails LVS as it should. The
 wire loads between preamp and latch in unawin_slice are the values read from the extracted core.
@@ -222,7 +234,9 @@ While designing, `make model` runs the model bench at the nominal draw of ss_n40
 both SNDR records, which CI leaves out (about 110 CPU-minutes, design notes 10.10), `make
 thresholds` the thresholds bench at typical (about 5 minutes, with five cores for the converter's
 parts and the model's decks), `make dynamic` the dynamic agreement bench at typical and
-ss_n40C_1v62 (about 4 minutes each on three cores), `make logic` the logic bench, `make flow`
+ss_n40C_1v62 (about 4 minutes each on three cores), `make dynamic-long` the same bench on a
+256-sample record at ss_n40C_1v62 (about 3 minutes on five cores, 700 CPU-seconds, which CI
+leaves out), `make logic` the logic bench, `make flow`
 the stock flow (about 8 minutes), and `make plots` draws the datasheet's curves from the last
 `signoff run`.
 
@@ -230,58 +244,57 @@ the stock flow (about 8 minutes), and `make plots` draws the datasheet's curves 
 prints its own user CPU time and wall time. CI's budget is CPU time, because a machine of this
 project may have only 2 cores against CI's limit of 120 minutes: at most 150 CPU-minutes of user
 time, and under 30 minutes of wall time on 8 cores. It ran in a fresh clone with an empty HOME on
-2026-12-25, on this machine's 8 cores with nothing else running, at commit 081f3cf, the run whose
-figures section 2 gives. It exited 0 in 1235 s of wall time and 143.6 CPU-minutes of user time.
-Its stages took the times below, beside those of the run at d7a555c, before the model's draws
-lost their dynamics and the benches were made cheaper (design notes, 10.10 and 11.4).
+2026-12-25, on this machine's 8 cores with nothing else running, at commit 206b343, the run whose
+figures section 2 gives. It exited 0 in 1070 s of wall time and 116.3 CPU-minutes of user time.
+Its stages took the times below, beside those of the run at ba6846f, before the input network
+was resized and the overrange benches were added (design notes, section 14).
 
-| Stage | d7a555c | 081f3cf |
+| Stage | ba6846f | 206b343 |
 |---|---|---|
-| whole of `.ci/run` (wall time) | 2518 s | 1235 s |
-| whole of `.ci/run` (user CPU time) | not printed | 143.6 min |
-| signoff/unawin.toml, spec | 2163 s (35 rows) | 1027 s (37 rows) |
-| signoff/unawin.toml, faults | 283 s (4 faults) | 169 s (4 faults) |
-| signoff/unawin_core.toml, pex, lvs, drc, spec and faults | 44 s | 21 s |
-| signoff/unawin_crossings.toml, spec | 6 s | 3 s |
-| Python tests | 11 s (398 tests) | 7 s (444 tests) |
+| whole of `.ci/run` (wall time) | 1212 s | 1070 s |
+| whole of `.ci/run` (user CPU time) | 139.6 min | 116.3 min |
+| signoff/unawin.toml, spec | 1020 s (37 rows) | 833 s (40 rows) |
+| signoff/unawin.toml, faults | 150 s (4 faults) | 184 s (4 faults) |
+| signoff/unawin_core.toml, pex, lvs, drc, spec and faults | 21 s | 27 s |
+| signoff/unawin_crossings.toml, spec | 3 s | 6 s |
+| Python tests | 7 s (444 tests) | 11 s (476 tests) |
 
 Every run of a bench prints its own `cpu_s`, and `make cpu-table` (benches/cpu_table.py) sums them
 from the run folders of the last `make test`. The table below is the one that run printed. The
-runs add up to 145.3 CPU-minutes, a little more than the user time, because cpu_s counts system
-time too.
+runs add up to 117.0 CPU-minutes, a little more than the user time, because cpu_s counts system
+time too. The two overrange benches take 15.5 CPU-minutes of it.
 
 | Configuration | Bench | Runs | Spec (CPU-min) | Faults (CPU-min) | Total (CPU-min) |
 |---|---|---:|---:|---:|---:|
-| unawin | array | 14 | 15.1 | 0.0 | 15.1 |
-| unawin | centres | 8 | 5.0 | 4.2 | 9.2 |
-| unawin | decision | 4 | 0.6 | 0.0 | 0.6 |
-| unawin | dynamic | 3 | 10.4 | 6.3 | 16.7 |
-| unawin | flow | 1 | 8.8 | 0.0 | 8.8 |
-| unawin | kickback | 4 | 3.9 | 0.0 | 3.9 |
+| unawin | array | 14 | 5.4 | 0.0 | 5.4 |
+| unawin | centres | 8 | 2.7 | 2.4 | 5.1 |
+| unawin | decision | 4 | 0.9 | 0.0 | 0.9 |
+| unawin | dynamic | 3 | 9.7 | 4.0 | 13.7 |
+| unawin | flow | 1 | 8.9 | 0.0 | 8.9 |
+| unawin | kickback | 4 | 2.0 | 0.0 | 2.0 |
 | unawin | ladder | 24 | 0.1 | 0.0 | 0.1 |
-| unawin | logic | 2 | 0.2 | 0.2 | 0.4 |
-| unawin | model | 32 | 34.2 | 2.7 | 36.9 |
-| unawin | mux | 4 | 2.6 | 0.0 | 2.6 |
-| unawin | offset | 80 | 9.5 | 0.0 | 9.5 |
+| unawin | logic | 2 | 0.2 | 0.2 | 0.5 |
+| unawin | model | 32 | 21.5 | 3.0 | 24.4 |
+| unawin | mux | 4 | 4.8 | 0.0 | 4.8 |
+| unawin | offset | 80 | 9.0 | 0.0 | 9.0 |
 | unawin | offset_schematic | 40 | 3.0 | 0.0 | 3.0 |
-| unawin | power | 4 | 4.1 | 0.0 | 4.1 |
-| unawin | preamp | 4 | 0.1 | 0.0 | 0.1 |
-| unawin | ramp | 4 | 20.4 | 0.0 | 20.4 |
-| unawin | thresholds | 1 | 13.0 | 0.0 | 13.0 |
-| unawin_core | core_trip | 4 | 0.7 | 0.0 | 0.7 |
-| unawin_crossings | preamp | 6 | 0.2 | 0.0 | 0.2 |
-| all | all | 239 | 131.9 | 13.4 | 145.3 |
+| unawin | overrange | 2 | 7.8 | 0.0 | 7.8 |
+| unawin | overrange_count | 2 | 7.7 | 0.0 | 7.7 |
+| unawin | power | 4 | 2.2 | 0.0 | 2.2 |
+| unawin | preamp | 4 | 0.2 | 0.0 | 0.2 |
+| unawin | ramp | 4 | 12.2 | 0.0 | 12.2 |
+| unawin | thresholds | 1 | 7.6 | 0.0 | 7.6 |
+| unawin_core | core_trip | 4 | 1.0 | 0.0 | 1.0 |
+| unawin_crossings | preamp | 6 | 0.4 | 0.0 | 0.4 |
+| all | all | 243 | 107.3 | 9.7 | 117.0 |
 
-It ran again at 6bfb607, after a refactor of the model's parameter code, documents and a comment,
-and exited 0 in 1209 s and 140.6 CPU-minutes, with every figure of both configurations the same
-as at 081f3cf (spec 1020 s, faults 150 s). At ba6846f, after the draws' table of `make
-model-draws` took the benches' own figure reader, it exited 0 in 1212 s and 139.6 CPU-minutes,
-again with every figure the same.
-
-That leaves about 6 CPU-minutes of the 150 for the benches that the input network, the drawn
-macro and the five-bit variant add, so each of them must first win its own CPU back from the
-benches above (design notes, 11.4). The CPU of a run rises with the machine's load: the same
-array deck took 61 CPU-seconds alone and 93 at a load average of 18.
+The same benches one commit earlier (f98a78f), with the machine less quiet, summed to 142.9
+CPU-minutes, which shows how far the CPU of a run rises with the machine's load: the same array
+deck took 61 CPU-seconds alone and 93 at a load average of 18. Before the overrange benches came
+in, the capture flops of the converter and array decks became the loads of their pins (design
+notes, 11.4), which took the converter's decks down by about a third, and the array and offset
+searches took seven halvings. That leaves about 30 CPU-minutes of the 150 for the benches that
+the drawn macro and the five-bit variant add.
 
 ## 5. Open items
 
@@ -294,10 +307,7 @@ that is not built yet; CI prints it. It holds:
   crossings of low resistance or high temperature at 1.62 V, after three recorded attempts with
   a swing clamp (design notes, section 7);
 - `unawin_crossings:spec:preamp_steered_margin`: -0.030 V at ff_125C_1v62_rhigh, after the same
-  attempts;
-- `model_sndr_nyquist`: the stretch row, 21.27 dB against 22 dB at the nominal draw of
-  ss_n40C_1v62, which gates nothing; the transistor converter reads 22.30 dB on the dynamic
-  bench's shorter record there.
+  attempts.
 
 At the crossings where the gain falls short, the offset sigma is 2.56 and 2.65 mV over 20 samples
 and the decision time 1.35 and 0.92 ns, so the converter still decides there. The ladder and the
@@ -305,6 +315,12 @@ mux are not drawn, so the whole-array rows run on extracted slices with the sche
 mux and the wire loads read from the extracted core. The latch energy budget of 0.25 pJ a cycle
 is no longer claimed, as the extracted latch takes 0.320 pJ at ff_n40C_1v98; power is judged at
 every corner instead (design notes, section 6.3).
+
+overrange_shift reads 0.100 LSB at both slow corners, which the bisection's 0.05 LSB brackets
+place between 0.050 and 0.100 LSB, so its margin is not known to be more than nothing. At those
+corners the bench approaches each trip point from the far side alone, where the history pushes a
+slice towards the wrong code; the near side is counted at tt_027C_1v80 and ff_n40C_1v98 only
+(design notes, 14.3). The bench runs at the nominal draw, with no mismatch samples.
 
 The threshold_agreement row runs at the nominal typical draw, where the slices' offsets are only
 systematic (under 0.05 LSB). A model whose offsets had the wrong sign passes it (0.081 LSB in a
@@ -324,7 +340,7 @@ phase within 0.05 dB in the test beside it.
 |---|---|
 | doc/datasheet.rst | the converter's datasheet: pins, electrical characteristics over the corners, transfer function, curves, test mode and its serial format, the drawn core, the model |
 | doc/design_review.rst | failing cases found in the reviews, with their fixes and the rows or runs that cover them (section 3: the corners-and-mismatch review, FR1 to FR13; section 4: the review of the signed-off converter, CR1 to CR10; section 5: the model's dynamics, CI's CPU and the input network, DD1 to DD7 and PR1 to PR5) |
-| doc/design_notes.rst | design failures met while building, with cause and fix; the whole array (section 6), the crossings (section 7), the drawn core (section 8), the logic (section 9), the model (section 10), CI time (section 11), the drawn devices and wire loads (section 12) and bench repairs (section 13) |
+| doc/design_notes.rst | design failures met while building, with cause and fix; the whole array (section 6), the crossings (section 7), the drawn core (section 8), the logic (section 9), the model (section 10), CI time (section 11), the drawn devices and wire loads (section 12), bench repairs (section 13) and the input network (section 14) |
 | doc/plots/ | the datasheet's curves (`make plots`, doc/plot_datasheet.py), gm/ID tables and the StrongARM decision time (`make tables`), the drawn core (`make layout-plot`) |
 | tables/ | the swept tables that the device comments cite, with their generators |
 | layout/ | gdstk scripts of the drawn cells: device shapes, preamp, latch, bias and the core |
