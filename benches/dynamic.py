@@ -60,7 +60,7 @@ CODES = 16
 # the operating point is left out as well.
 LEAD = 2
 
-# The converter costs about 3.5 s of CPU a clock cycle, and every part repeats its own lead-in and
+# The converter costs about 1.6 s of CPU a clock cycle, and every part repeats its own lead-in and
 # the latency, so two parts beside the parameters' run keep both the CPU and the wall time low.
 # A long record takes a part for every 64 samples.
 PARTS = max(2, round(RECORD / 64))

@@ -35,7 +35,7 @@ TAPS  = 15
 CODES = 16
 
 # ---- sweep -------------------------------------------------------------------------------------
-# The whole converter costs about 3.5 s of CPU a clock cycle, so each window is 11 samples and one
+# The whole converter costs about 1.6 s of CPU a clock cycle, so each window is 11 samples and one
 # lead-in. Its transitions sit within 0.5 mV of the array deck's at tt_027C_1v80.
 STEP        = 0.5e-3
 HALF_WINDOW = 2.5e-3

@@ -1323,5 +1323,8 @@ from the schematic, unless the entry says otherwise.
    (threshold 0.740904 V). A probe that leaves any latch undecided at its end now runs again to
    16.5 ns, before the clock falls, and only a latch still undecided then counts as a fault. The
    same draw then reads Q high at 16.5 ns and the same threshold, with no fault, for about 3
-   CPU-seconds more. A dead latch stays undecided on the longer probe too, and a stuck one ends
-   the search at the window's edge, so both still fail the bench.
+   CPU-seconds more. A scratch copy of the array deck with slice 5's output held at mid-supply
+   by two 50 Ohm resistors, a latch that never decides, ran every probe again to 16.5 ns and
+   failed the bench with "slice 5 unresolved at the end of the probe" at tt_027C_1v80. A latch
+   stuck at one level still ends its search at the window's edge, which the bench reports as
+   before; that case was not run again.
