@@ -124,7 +124,7 @@ set overrange_margin_mv = $&margin
 
 * ---- recovery, step to 0.1 LSB on the far side of T15 and of T1 -------------------------------
 * Each step starts either at the overrange level or 1 LSB from the tap, and the output must reach
-* its new sign. The difference of the two times is what the triode state adds.
+* its new sign. The difference of the two times is what the full steer adds.
 setplot const
 let lsb = ($taps[3] - $taps[1]) / 14
 let tap_level = vector(4)

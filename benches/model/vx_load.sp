@@ -31,8 +31,8 @@ Xtest2    test_b   0 0 dvdd dvdd test   sky130_fd_sc_hd__inv_2
 * ---- VIN ramps through the harness source resistance -------------------------------------------
 * 57.8 mV/ns, the dynamic bench's record near fs/2 at its steepest, where the delay matters. The
 * load that a falling VX meets is up to an eighth under the rising one at the top of the window
-* (ss_n40C_1v62), so each direction has its own table. Ramps at 10 mV/ns read up to 2 % more
-* rising and 8 % more falling mid-window.
+* (ss_n40C_1v62), so each direction has its own table. With the mux a quarter of its width, ramps
+* at 10 mV/ns read up to 2 % more rising and 8 % more falling mid-window.
 * The ramp turns 40 mV beyond the outer levels. The falling loads at the top depend on how far VX
 * went past them (1.18 V reads 5 % more at ss_n40C_1v62 with the turn 40 mV higher), while from
 * 0.62 to 1.06 V the turn moves no load by more than 1 %.
