@@ -288,15 +288,16 @@ time too. The two overrange benches take 15.5 CPU-minutes of it.
 | unawin_crossings | preamp | 6 | 0.4 | 0.0 | 0.4 |
 | all | all | 243 | 107.3 | 9.7 | 117.0 |
 
-It ran again at d78833c, after the documents and a docstring, and exited 0 in 1102 s and 122.0 CPU-
-minutes (122.6 in the runs' cpu_s), with every figure of signoff/unawin.toml the same as at 206b343,
-and at aa22b8a, after comments, in 1088 s and 119.0 CPU-minutes with the same figures. The same
-benches at f98a78f, with the machine less quiet, summed to 142.9 CPU-minutes, which shows how far
-the CPU of a run rises with the machine's load: the same array deck took 61 CPU-seconds alone and 93
-at a load average of 18. Before the overrange benches came in, the capture flops of the converter
-and array decks became the loads of their pins (design notes, 11.4), which took the converter's
-decks down by about a third, and the array and offset searches took seven halvings. That leaves
-about 30 CPU-minutes of the 150 for the benches that the drawn macro and the five-bit variant add.
+It ran again at d78833c, after the documents and a docstring, and exited 0 in 1102 s and 122.0
+CPU-minutes (122.6 in the runs' cpu_s), with every figure of signoff/unawin.toml the same as at
+206b343, and at aa22b8a, after comments, in 1088 s and 119.0 CPU-minutes with the same figures. The
+same benches at f98a78f, with the machine less quiet, summed to 142.9 CPU-minutes, which shows how
+far the CPU of a run rises with the machine's load: the same array deck took 61 CPU-seconds alone
+and 93 at a load average of 18. Before the overrange benches came in, the capture flops of the
+converter and array decks became the loads of their pins (design notes, 11.4), which took the
+converter's decks down by about a third, and the array and offset searches took seven halvings. That
+leaves about 30 CPU-minutes of the 150 for the benches that the drawn macro and the five-bit variant
+add.
 
 ## 5. Open items
 
