@@ -43,17 +43,17 @@ over the corners and the run that made them.
    * - AVDD power at 100 MS/s, tt_027C_1v80
      - 1.93 mW
      - extracted slices
-   * - Decision time at 1 mV overdrive, ss_125C_1v62
-     - 1.334 ns
+   * - Decision time at 1 mV overdrive, Q loaded by one dfxtp_1 and no wire, ss_125C_1v62
+     - 1.331 ns
      - extracted slice
    * - Slice offset sigma, untrimmed, tt_027C_1v80
      - 2.31 mV
      - extracted slice
    * - Worst DNL through the test mode, thirty mismatch draws, ss_n40C_1v62
-     - 0.370 LSB
+     - 0.313 LSB
      - model
    * - SNDR near fs/10, -0.5 dBFS, ss_n40C_1v62
-     - 24.16 dB
+     - 24.36 dB
      - model
 
 2. Pins
@@ -160,7 +160,8 @@ tt_027C_1v80 figure.
      - mW
      - power, extracted
    * - Decision time
-     - 1 mV beyond the slice's trip point, slower of rising and falling
+     - 1 mV beyond the slice's trip point, slower of rising and falling, Q loaded by one
+       dfxtp_1 and no wire to the logic
      - 0.605
      - 0.849
      - 1.331
@@ -280,16 +281,17 @@ tt_027C_1v80 figure.
      - dB
      - dynamic, extracted and model
    * - Overrange recovery
-     - first sample after VIN at 1.20 V or 0.60 V, input-referred trip shift, ss_n40C_1v62 and
-       ss_125C_1v62, bisected to 0.05 LSB
+     - first sample after VIN at 1.20 V or 0.60 V, VIN moving at the falling clock edge (0.1 ns
+       edge), half a period before that sample; input-referred trip shift, ss_n40C_1v62 and
+       ss_125C_1v62, bisected to 0.05 LSB; a later input: section 4
      - 
      - 
      - 0.100
      - LSB
      - overrange, extracted
    * - Wrong codes after overrange
-     - first sample 0.1 LSB either side of each trip point, 60 approaches, tt_027C_1v80 and
-       ff_n40C_1v98
+     - first sample 0.1 LSB either side of each trip point, VIN moving at the falling clock
+       edge, 60 approaches, tt_027C_1v80 and ff_n40C_1v98
      - 
      - 0
      - 0
@@ -379,10 +381,14 @@ The ladder is mid-tread. Threshold k (k = 1 to 15) lies at VREFB + (k - 0.5) LSB
 1.0625 V, and code k spans [T(k), T(k + 1)). Code 8 is centred on 0.900 V, so the zero error of a
 PWM loop sits inside one code (the zero-error bin) and the loop does not limit-cycle on a
 threshold. Codes 0 and 15 are open; code 0 is half an LSB wide inside the window.
-After one sample 100 mV beyond either end of the window (VIN at 1.20 V or 0.60 V), the next
+After one sample 100 mV beyond either end of the window (VIN at 1.20 V or 0.60 V), with VIN
+moving to its next level at the falling clock edge, half a period before the next sample, that
 sample is decided as if it had no history to within 0.1 LSB at ss_n40C_1v62 and ss_125C_1v62, and
 no code is wrong 0.1 LSB either side of a threshold at tt_027C_1v80 and ff_n40C_1v98 (overrange
-recovery, section 3).
+recovery, section 3). The figure holds only for an input that has settled for half a period: the
+preamplifiers, the taps and VX are still settling from the overrange step, and in a run of the
+whole transistor converter at ss_125C_1v62 with VIN moving later in the period the shift exceeded
+0.1 LSB, which fails. No bench of section 3 moves VIN later than the falling edge.
 
 The ladder is 32 equal units of half an LSB, each four res_high_po of 5.73 um by 3.13 um in
 parallel (62.5 Ohm at tt and 27 C, 2.00 kOhm in all): one unit below T1, two between taps and three
@@ -423,10 +429,12 @@ it does not include this error.
 VX reaches the comparators through the mux. The rows of section 3 hold for a source of 100 Ohm
 on VIN and 50 Ohm on VTEST, the benches' own. The selected gate has at most 145 Ohm over 0.68 to
 1.12 V (ss_n40C_1v62), and (source + Ron) x C_VX moves by at most 0.270 ns over that range. VX
-loads the source with the fifteen preamp inputs, the mux and 121 fF of wire, which a user's sense
-network must drive. That load with VIN selected is listed below from the run of section 3 (mux
-bench at 10 MHz, extracted preamps and bias with the schematic mux and ladder, preamp outputs
-without the latches). With VTEST selected it reads 2 to 5 % less.
+carries the fifteen preamp inputs, the mux and 121 fF of wire. The table below is that load at
+VX, behind the selected gate, with VIN selected, from the run of section 3 (mux bench at 10 MHz
+with the selected input's source grounded for AC, extracted preamps and bias with the schematic
+mux and ladder, preamp outputs without the latches). The VIN pin also carries the selected gate's
+input-side capacitance, which the table leaves out, so a user's sense network drives more than
+the table. With VTEST selected it reads 2 to 5 % less.
 
 .. list-table::
    :header-rows: 1

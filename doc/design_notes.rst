@@ -1151,8 +1151,9 @@ from the schematic, unless the entry says otherwise.
    and mux, the encoder in Icarus) through records in which each of the fifteen thresholds is
    approached on the sample after an overrange sample, from above after 1.20 V and from below
    after 0.60 V. Every approach follows exactly one overrange sample, which must read code 15 or
-   0, and the record opens with one sample at 0.9 V. The approach lies on the far side of the
-   slice's trip point from the array deck of the same corner and draw, by an offset o, so the
+   0, and the record opens with one sample at 0.9 V. VIN moves to each level at the falling clock
+   edge with a 0.1 ns edge, half a period before the sample. The approach lies on the far side of
+   the slice's trip point from the array deck of the same corner and draw, by an offset o, so the
    history pushes the slice towards the wrong code. The array deck runs first with seven
    bisection steps, which leave each trip point within 0.16 mV (0.0065 LSB).
 

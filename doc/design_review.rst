@@ -439,3 +439,9 @@ recovery) changed the converter itself and follow them, from DD1 on. No limit wa
        spread instead.
      - The recorded ``make dynamic-long`` runs (design notes, 14.4): 24.24 dB against 21.87 dB as
        landed, with an ideal quantizer at 24.64 dB.
+   * - PR6
+     - low
+     - Overrange recovery stated without VIN's timing, decision time without Q's load, the VX
+       table as the pin's load, and datasheet section 1 from an older run.
+     - Conditions named.
+     - Datasheet sections 1, 3 and 4; README.

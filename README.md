@@ -82,8 +82,8 @@ column "From" says which netlist each figure comes from:
 |---|---|---|---|---|
 | ramp: missing codes plus reversals, VIN and VTEST ramps | 0 codes | 0 | all four corners | extracted slices |
 | ramp_typical | 0 codes | 0 | tt_027C_1v80 | extracted slices |
-| decision_time at 1 mV beyond the trip point | 3.5 ns | 1.3315 ns | ss_125C_1v62 | extracted |
-| decision_time_stretch | 2 ns | 1.3315 ns | ss_125C_1v62 | extracted |
+| decision_time at 1 mV beyond the trip point, Q loaded by one dfxtp_1 and no wire | 3.5 ns | 1.3315 ns | ss_125C_1v62 | extracted |
+| decision_time_stretch, the same load | 2 ns | 1.3315 ns | ss_125C_1v62 | extracted |
 | offset_sigma | 4 mV | 2.316 mV | tt_027C_1v80, 40 samples | extracted |
 | offset_sigma_schematic | 4 mV | 2.270 mV | tt_027C_1v80, 40 samples | schematic |
 | model_dnl, test mode and the sine-histogram method | 0.6 LSB | 0.3134 LSB | ss_n40C_1v62, sample 27 of 30 | model, draws without dynamics |
@@ -98,18 +98,17 @@ column "From" says which netlist each figure comes from:
 | flow_hold_slack, routed, 5 % derate | 0 ns | 0.1327 ns | fast (ff_n40C_1v95) | flow |
 | flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | both | flow |
 
-The decision time is 0.849, 1.277, 1.331 and 0.605 ns at tt_027C_1v80, ss_n40C_1v62,
-ss_125C_1v62 and ff_n40C_1v98. The thirty samples of model_dnl give 0.111 to 0.313 LSB, and the
-nominal draw 0.0063 LSB. The mismatch draws run the model with their own thresholds, decision law
-and noise but without its dynamics, which move their test-mode DNL by at most 0.008 LSB (design
-notes, 10.10). The SNDR rows run at the nominal draw alone; `make model-draws` on the same commit
-gave 23.99 to 24.44 dB near fs/10 and 23.12 to 24.07 dB near fs/2 over the thirty draws (design
-notes, 14.5). The stretch row model_sndr_nyquist,
-which gates nothing, reads 24.08 dB and is met since the ladder went to 2 kOhm and the mux four
-times wider (design notes, section 14). On the dynamic bench's 76-sample record near fs/2 at
-ss_n40C_1v62 the transistor converter reads 24.47 dB, the model 23.96 dB and an ideal 4-bit
-quantizer 24.70 dB, and on 256 samples (`make dynamic-long` on the same commit) 24.24, 24.24 and
-24.64 dB. The flow
+The decision time, with Q loaded by one dfxtp_1 and no wire to the logic, is 0.849, 1.277, 1.331 and
+0.605 ns at tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98. The thirty samples of
+model_dnl give 0.111 to 0.313 LSB, and the nominal draw 0.0063 LSB. The mismatch draws run the model
+with their own thresholds, decision law and noise but without its dynamics, which move their
+test-mode DNL by at most 0.008 LSB (design notes, 10.10). The SNDR rows run at the nominal draw
+alone; `make model-draws` on the same commit gave 23.99 to 24.44 dB near fs/10 and 23.12 to 24.07 dB
+near fs/2 over the thirty draws (design notes, 14.5). The stretch row model_sndr_nyquist, which
+gates nothing, reads 24.08 dB and is met since the ladder went to 2 kOhm and the mux four times
+wider (design notes, section 14). On the dynamic bench's 76-sample record near fs/2 at ss_n40C_1v62
+the transistor converter reads 24.47 dB, the model 23.96 dB and an ideal 4-bit quantizer 24.70 dB,
+and on 256 samples (`make dynamic-long` on the same commit) 24.24, 24.24 and 24.64 dB. The flow
 times both Liberty corners on the one SPEF that it extracts at nominal RC. The logic is 2836 cells
 (23241 um2 at 45 % utilisation) after the flow.
 
@@ -128,8 +127,8 @@ The project's own rows hold the review's budgets of the blocks and the whole arr
 | threshold_error, fifteen thresholds on the real ladder | 0.1 LSB | 0.0448 LSB | ff_n40C_1v98 | extracted slices |
 | array_dnl_cold, ten mismatch samples | 0.6 LSB | 0.289 LSB | ss_n40C_1v62, sample 10 | extracted slices |
 | kick_residual, VX and taps at the sampling edge | 0.05 LSB | 0.0138 LSB | ss_125C_1v62 | extracted slices |
-| overrange_shift, first decision after an overrange sample | 0.1 LSB | 0.100 LSB | both slow corners | extracted slices |
-| overrange_wrong_codes, 0.1 LSB either side of each trip point | 0 codes | 0 | tt_027C_1v80 and ff_n40C_1v98 | extracted slices |
+| overrange_shift, first decision after an overrange sample, VIN moving at the falling clock edge, half a period before it | 0.1 LSB | 0.100 LSB | both slow corners | extracted slices |
+| overrange_wrong_codes, 0.1 LSB either side of each trip point, the same timing | 0 codes | 0 | tt_027C_1v80 and ff_n40C_1v98 | extracted slices |
 | core_trip_error, both slices of the drawn core | 0.1 LSB | 0.0552 LSB | ff_n40C_1v98 | extracted core |
 | mux_ron_vin, mux_ron_vtest over VX 0.68 to 1.12 V | 1 kOhm | 0.145 kOhm | ss_n40C_1v62 | schematic |
 | mux_delay_spread, (source + Ron) x C_VX over VX 0.68 to 1.12 V | 0.3 ns | 0.270 ns | ss_n40C_1v62 | schematic mux and ladder, extracted preamps |
@@ -313,17 +312,21 @@ that is not built yet; CI prints it. It holds:
   attempts.
 
 At the crossings where the gain falls short, the offset sigma is 2.56 and 2.65 mV over 20 samples
-and the decision time 1.35 and 0.92 ns, so the converter still decides there. The ladder and the
-mux are not drawn, so the whole-array rows run on extracted slices with the schematic ladder and
-mux and the wire loads read from the extracted core. The latch energy budget of 0.25 pJ a cycle
-is no longer claimed, as the extracted latch takes 0.320 pJ at ff_n40C_1v98; power is judged at
-every corner instead (design notes, section 6.3).
+and the decision time 1.35 and 0.92 ns with Q loaded by one dfxtp_1 and no wire, so the converter
+still decides there. The ladder and the mux are not drawn, so the whole-array rows run on extracted
+slices with the schematic ladder and mux and the wire loads read from the extracted core. The latch
+energy budget of 0.25 pJ a cycle is no longer claimed, as the extracted latch takes 0.320 pJ at
+ff_n40C_1v98; power is judged at every corner instead (design notes, section 6.3).
 
 overrange_shift reads 0.100 LSB at both slow corners, which the bisection's 0.05 LSB brackets
 place between 0.050 and 0.100 LSB, so its margin is not known to be more than nothing. At those
 corners the bench approaches each trip point from the far side alone, where the history pushes a
 slice towards the wrong code; the near side is counted at tt_027C_1v80 and ff_n40C_1v98 only
-(design notes, 14.3). The bench runs at the nominal draw, with no mismatch samples.
+(design notes, 14.3). The bench runs at the nominal draw, with no mismatch samples. Both
+overrange benches move VIN at the falling clock edge with a 0.1 ns edge, half a period before the
+sample, so both rows hold only for an input that has settled for half a period: in a run of the
+whole transistor converter at ss_125C_1v62 with VIN moving later in the period the shift exceeded
+0.1 LSB, which fails, and no bench moves VIN later.
 
 The threshold_agreement row runs at the nominal typical draw, where the slices' offsets are only
 systematic (under 0.05 LSB). A model whose offsets had the wrong sign passes it (0.081 LSB in a
