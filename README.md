@@ -294,9 +294,17 @@ same benches at f98a78f, with the machine less quiet, summed to 142.9 CPU-minute
 far the CPU of a run rises with the machine's load: the same array deck took 61 CPU-seconds alone
 and 93 at a load average of 18. Before the overrange benches came in, the capture flops of the
 converter and array decks became the loads of their pins (design notes, 11.4), which took the
-converter's decks down by about a third, and the array and offset searches took seven halvings. That
-leaves about 30 CPU-minutes of the 150 for the benches that the drawn macro and the five-bit variant
-add.
+converter's decks down by about a third, and the array and offset searches took seven halvings. At
+206b343 that left about 30 CPU-minutes of the 150 for the benches that the drawn macro and the
+five-bit variant add.
+
+At 6487ea9, after documents alone, `.ci/run` in a fresh clone with an empty HOME exited 0 in 1613 s
+but took 182.1 CPU-minutes (183.4 in the runs' cpu_s), over the 150, on 8 cores with nothing else
+running. It made the same 243 runs with every figure of signoff/unawin.toml the same as at 206b343,
+and each bench took 0.8 to 2.1 times its CPU there. Run alone on that machine afterwards, the array
+deck at tt_027C_1v80 took 38.8 CPU-seconds against 39.0 within the CI run, and the ramp deck there
+218.9 against 268.9. These point to the machine as well as its load. The row ci_cpu_time in
+signoff/pending stands until a run keeps under 150 CPU-minutes.
 
 ## 5. Open items
 
@@ -310,6 +318,8 @@ that is not built yet; CI prints it. It holds:
   a swing clamp (design notes, section 7);
 - `unawin_crossings:spec:preamp_steered_margin`: -0.030 V at ff_125C_1v62_rhigh, after the same
   attempts.
+- `ci_cpu_time`: 182.1 CPU-minutes of user time in the clean-clone run at 6487ea9 against 150
+  (section 4).
 
 At the crossings where the gain falls short, the offset sigma is 2.56 and 2.65 mV over 20 samples
 and the decision time 1.35 and 0.92 ns with Q loaded by one dfxtp_1 and no wire, so the converter
