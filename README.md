@@ -355,7 +355,7 @@ phase within 0.05 dB in the test beside it.
 | File | Contents |
 |---|---|
 | doc/datasheet.rst | the converter's datasheet: pins, electrical characteristics over the corners, transfer function, curves, test mode and its serial format, the drawn core, the model |
-| doc/design_review.rst | failing cases found in the reviews, with their fixes and the rows or runs that cover them (section 3: the corners-and-mismatch review, FR1 to FR13; section 4: the review of the signed-off converter, CR1 to CR10; section 5: the model's dynamics, CI's CPU and the input network, DD1 to DD7 and PR1 to PR5) |
+| doc/design_review.rst | failing cases found in the reviews, with their fixes and the rows or runs that cover them (section 3: the corners-and-mismatch review, FR1 to FR13; section 4: the review of the signed-off converter, CR1 to CR10; section 5: the model's dynamics, CI's CPU and the input network, DD1 to DD7 and PR1 to PR6) |
 | doc/design_notes.rst | design failures met while building, with cause and fix; the whole array (section 6), the crossings (section 7), the drawn core (section 8), the logic (section 9), the model (section 10), CI time (section 11), the drawn devices and wire loads (section 12), bench repairs (section 13) and the input network (section 14) |
 | doc/plots/ | the datasheet's curves (`make plots`, doc/plot_datasheet.py), gm/ID tables and the StrongARM decision time (`make tables`), the drawn core (`make layout-plot`) |
 | tables/ | the swept tables that the device comments cite, with their generators |
