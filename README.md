@@ -303,8 +303,10 @@ but took 182.1 CPU-minutes (183.4 in the runs' cpu_s), over the 150, on 8 cores 
 running. It made the same 243 runs with every figure of signoff/unawin.toml the same as at 206b343,
 and each bench took 0.8 to 2.1 times its CPU there. Run alone on that machine afterwards, the array
 deck at tt_027C_1v80 took 38.8 CPU-seconds against 39.0 within the CI run, and the ramp deck there
-218.9 against 268.9. These point to the machine as well as its load. The row ci_cpu_time in
-signoff/pending stands until a run keeps under 150 CPU-minutes.
+218.9 against 268.9. At e1bb613, after documents alone again, it exited 0 in 1363 s and 151.4
+CPU-minutes (152.3 in the runs' cpu_s) on the same machine, with the same figures. The same work
+thus took 116.3 to 182.1 CPU-minutes from run to run, and the row ci_cpu_time in signoff/pending
+stands until the runs keep under 150 CPU-minutes.
 
 ## 5. Open items
 
@@ -318,8 +320,8 @@ that is not built yet; CI prints it. It holds:
   a swing clamp (design notes, section 7);
 - `unawin_crossings:spec:preamp_steered_margin`: -0.030 V at ff_125C_1v62_rhigh, after the same
   attempts.
-- `ci_cpu_time`: 182.1 CPU-minutes of user time in the clean-clone run at 6487ea9 against 150
-  (section 4).
+- `ci_cpu_time`: 182.1 and 151.4 CPU-minutes of user time in the clean-clone runs at 6487ea9 and
+  e1bb613 against 150 (section 4).
 
 At the crossings where the gain falls short, the offset sigma is 2.56 and 2.65 mV over 20 samples
 and the decision time 1.35 and 0.92 ns with Q loaded by one dfxtp_1 and no wire, so the converter
